@@ -1,0 +1,216 @@
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+TAP_VOLTS = 0.1
+THRESHOLD_VOLTS = 0.4           # refp - refn in the rig
+CYCLE = 160e-9
+CLOCK = 40e-9
+CODE_BITS = 10
+HOLD_BEFORE_S3 = 5e-9           # differential output read in the hold phase, ahead of the comparator clock
+CMIM_AREA = 1.5e-15             # F/um2, typical; only ratios matter here
+CMIM_EDGE = 40e-18              # F/um
+
+
+class MeasureError(Exception):
+    """The run did not give what the figure needs."""
+
+
+# CAPACITORS FROM THE NETLIST
+
+def _number(word):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1}
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)\w*", word.lower())
+    if not match:
+        raise MeasureError(f"not a number: {word}")
+    return float(match[1]) * scale[match[2]]
+
+
+def subcircuit(netlist, name):
+    """The element lines of one .subckt, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", netlist)
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?$(.*?)^\.ends", text)
+    if not match:
+        raise MeasureError(f"no .subckt {name} in the netlist")
+    return [line.strip() for line in match[1].split("\n") if line.strip() and not line.lstrip().startswith("*")]
+
+
+def _parameters(line):
+    return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+
+
+def capacitance(lines, prefix):
+    """Sum of the cap_cmim instances whose names start with prefix."""
+    total = 0.0
+    for line in lines:
+        words = line.split()
+        if words[0].lower().startswith(prefix) and "cap_cmim" in (word.lower() for word in words):
+            values = _parameters(line)
+            width, length = _number(values["w"]) * 1e6, _number(values["l"]) * 1e6
+            total += CMIM_AREA * width * length + CMIM_EDGE * 2 * (width + length)
+    if total <= 0:
+        raise MeasureError(f"no cap_cmim named {prefix}* in the integrator")
+    return total
+
+
+def pedestal_fraction(lines, high="pedhi", low="pedlo"):
+    """Share of refp - refn between the pedestal taps, from the rppd string xrped* between refn and refp."""
+    segments = []
+    for line in lines:
+        match = re.match(r"(?i)xrped\w*\s+(\S+)\s+(\S+)\s+\S+\s+rppd\b", line)
+        if match:
+            values = _parameters(line)
+            segments.append((match[1].lower(), match[2].lower(), _number(values["l"]) / _number(values["w"])))
+    squares, node, left = {"refn": 0.0}, "refn", list(segments)
+    while left:
+        found = [segment for segment in left if node in segment[:2]]
+        if len(found) != 1:
+            raise MeasureError(f"the pedestal divider is not one string at node {node}")
+        left.remove(found[0])
+        node = found[0][1] if found[0][0] == node else found[0][0]
+        squares[node] = squares[[key for key in squares][-1]] + found[0][2]
+    if node != "refp" or high not in squares or low not in squares:
+        raise MeasureError(f"the pedestal divider does not run from refn to refp through {high} and {low}")
+    return (squares[high] - squares[low]) / squares["refp"]
+
+
+def predicted_count(netlist, tap_volts=TAP_VOLTS, threshold=THRESHOLD_VOLTS):
+    """Closed-form count: cycles until n (Cs Vin + Cp Vped) / Cf reaches the threshold."""
+    frontend, integrator = subcircuit(netlist, "frontend"), subcircuit(netlist, "integrator")
+    sampling, pedestal = capacitance(frontend, "xcsp"), capacitance(frontend, "xcpedp")
+    feedback = capacitance(integrator, "xcfp")
+    step = (sampling * tap_volts + pedestal * pedestal_fraction(frontend) * threshold) / feedback
+    if step <= 0:
+        raise MeasureError("the integrator step is not positive")
+    return math.ceil(threshold / step - 1e-9)
+
+
+# WAVEFORMS
+
+def read_columns(path, names):
+    """wrdata output: pairs of time and value columns, one pair per vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names) or len(data) < 10:
+        raise MeasureError(f"{path} holds {data.shape[1]} columns and {len(data)} rows, not {len(names)} vectors")
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def crossing(time, values, level, rising, after=0.0):
+    """First time after `after` at which values cross level in the given sense, interpolated."""
+    above = values > level
+    edges = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))
+    if not len(edges):
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+    index = edges[0]
+    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+
+
+def decode_frame(time, dout, frame, level):
+    """{Ncal, Nraw}, MSB first, one bit per clock from the rising edge of frame, read mid-bit."""
+    start = crossing(time, frame, level, True)
+    bits = [int(np.interp(start + CLOCK / 2 + CLOCK * index, time, dout) > level) for index in range(2 * CODE_BITS)]
+    end = crossing(time, frame, level, False, start)
+    if not 2 * CODE_BITS - 0.5 < (end - start) / CLOCK < 2 * CODE_BITS + 0.5:
+        raise MeasureError(f"frame lasts {(end - start) / CLOCK:.2f} clocks, not {2 * CODE_BITS}")
+    value = int("".join(map(str, bits)), 2)
+    return value >> CODE_BITS, value & (2 ** CODE_BITS - 1)
+
+
+def held_outputs(time, differential, release, cycles):
+    """Differential output in the hold phase of each cycle, from reset release (index 0) on."""
+    instants = release - HOLD_BEFORE_S3 + CYCLE * np.arange(cycles + 1)
+    if instants[-1] > time[-1]:
+        raise MeasureError("the run ends before the last held output")
+    return np.interp(instants, time, differential)
+
+
+def step_ratios(held, count):
+    """(first step over the mean of the next three, last counted step over the mean of the first four)."""
+    steps = np.diff(held)
+    if count < 5 or len(steps) < count:
+        raise MeasureError(f"a count of {count} leaves too few steps to compare")
+    first_four = steps[:4].mean()
+    if first_four <= 0:
+        raise MeasureError("the integrator does not move in the sense of a positive input")
+    return steps[0] / steps[1:4].mean(), steps[count - 1] / first_four
+
+
+# RUN
+
+DECK = """nowtap channel: start_raw at +100 mV, tap code 0
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {root}/spice/nowtap_analog.spice
+.include rig.spice
+.param tap_volts={tap_volts}
+
+* Only start_raw is asserted, at the first clock that the controller accepts after the warm-up.
+xstart start_raw busy_o done_o vdda 0 sg13g2_nor2_1
+vstart start 0 0
+
+.tran 0.2n 10.5u
+.control
+save v(vdda_s) v(int_reset) v(frame_o) v(dout_o) v(xdut.outp) v(xdut.outn)
+run
+wrdata channel.txt v(vdda_s) v(int_reset) v(frame_o) v(dout_o) v(xdut.outp) v(xdut.outn)
+.endc
+.end
+"""
+VECTORS = ["vdda", "int_reset", "frame", "dout", "outp", "outn"]
+
+
+def simulate(folder, header, netlist):
+    rig = (ROOT / "benches/rig.spice").read_text()
+    controller = ROOT / "build/rtl/nowtap_ctrl.vvp"
+    if not controller.is_file():
+        raise MeasureError(f"{controller} is not built (make rtl)")
+    link = folder / "nowtap_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(controller)
+    (folder / "rig.spice").write_text(rig.replace("$ROOT/build/rtl/nowtap_ctrl.vvp", "./nowtap_ctrl.vvp"))
+    (folder / "channel.sp").write_text(DECK.format(header=header, netlist=netlist, root=ROOT, tap_volts=TAP_VOLTS,
+                                                   stdcells=os.path.expandvars(STDCELLS)))
+    log = folder / "channel.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    trouble = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
+    if done.returncode or trouble:
+        raise MeasureError(f"ngspice failed (exit {done.returncode}): {trouble[:2]}; see {log}")
+    return read_columns(folder / "channel.txt", VECTORS)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="channel."))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    try:
+        prediction = predicted_count(Path(netlist).read_text())
+        time, wave = simulate(folder, header, netlist)
+        level = wave["vdda"].max() / 2
+        _, count = decode_frame(time, wave["dout"], wave["frame"], level)
+        release = crossing(time, wave["int_reset"], level, False)
+        held = held_outputs(time, wave["outp"] - wave["outn"], release, count)
+        first_ratio, last_ratio = step_ratios(held, count)
+    except MeasureError as error:
+        print(f"channel: {error}", file=sys.stderr)
+        return 1
+    print(f"predicted_count = {prediction}")
+    print(f"count = {count}")
+    print(f"count_error = {abs(count - prediction)}")
+    print(f"first_step_ratio = {first_ratio:.4f}")
+    print(f"last_step_ratio = {last_ratio:.4f}")
+    print(f"v0_mv = {held[0] * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+nowtap measure: start, calibration and raw conversions at +10 mV on the whole channel
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/bias.spice
+.include ../spice/integrator.spice
+.include ../spice/comparator.spice
+.include ../spice/delay_line.spice
+.include ../spice/phasegen.spice
+.include ../spice/nowtap_analog.spice
+.include rig.spice
+
+.param tap_volts=10m
+
+* The first start comes at the first clock that the controller accepts, when busy falls after the warm-up.
+xstart start busy_o done_o vdda 0 sg13g2_nor2_1
+vraw start_raw 0 0
+
+.tran 0.2n 41u
+
+.control
+save v(vdda_s) v(cal) v(frame_o) v(dout_o) v(overflow_o) vsup#branch
+run
+
+* CODES FROM DOUT
+meas tran vtop max v(vdda_s)
+let half = vtop / 2
+meas tran t_start when v(cal)=$&half rise=1
+meas tran t_frame when v(frame_o)=$&half rise=1
+let codes = 0 * vector(20)
+let bit = 0
+while bit < 20
+  let t_bit = t_frame + 20n + 40n * bit
+  meas tran level find v(dout_o) at=$&t_bit
+  if level > half
+    let codes[bit] = 1
+  end
+  let bit = bit + 1
+end
+let ncal = 0
+let nraw = 0
+let bit = 0
+while bit < 10
+  let ncal = 2 * ncal + codes[bit]
+  let nraw = 2 * nraw + codes[bit + 10]
+  let bit = bit + 1
+end
+print ncal nraw
+
+* READING AND SUPPLY CURRENT
+let reading_mv = 1280 * (1 / nraw - 1 / ncal)
+let reading_error_mv = abs(reading_mv - 10)
+meas tran isup avg vsup#branch from=$&t_start to=$&t_frame
+let idd_ma = -1000 * isup
+meas tran overflow_v max v(overflow_o) from=$&t_start
+let overflow_flag = 0
+if overflow_v > half
+  let overflow_flag = 1
+end
+print reading_mv reading_error_mv idd_ma overflow_flag
+.endc
+.end

@@ -1,0 +1,69 @@
+* SUPPLY, BIAS AND REFERENCES
+* The supply ramps up from zero, so the operating point is trivial and the CMFB starts from where power-up leaves it.
+vsup vdda_s 0 pwl(0 0 500n {vdd})
+rsup vdda_s vdda 0.5
+cdec vdda 0 100p
+iib vdda_s ibias 10u
+vrefp refp_s 0 {0.46*vdd + 0.2}
+vrefn refn_s 0 {0.46*vdd - 0.2}
+rrefp refp_s refp 50
+rrefn refn_s refn 50
+
+* TAP AGAINST A QUIET REFERENCE
+vtap tap_s 0 {tap_volts}
+vtapref tapref_s 0 0
+rtap tap_s tap 50
+rtapref tapref_s tapref 50
+
+* CORE CLOCK AND RESET
+vclk clk_s 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 1u 0 1.0002u {vdd})
+rrst rst_s rst_n 50
+
+* TAP CODE 0
+vsel4 tap_sel4 0 0
+vsel3 tap_sel3 0 0
+vsel2 tap_sel2 0 0
+vsel1 tap_sel1 0 0
+vsel0 tap_sel0 0 0
+
+* TRIM AND BASE FROM THE DELAY BENCH'S SEARCH AT TT
+vtrim3 trim3 0 0
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vbase2 base2 0 0
+vbase1 base1 0 {vdd}
+vbase0 base0 0 {vdd}
+
+* CHANNEL
+xdut vdda 0 tap tapref refp refn ibias clk trim0 trim1 trim2 trim3 base0 base1 base2
++ sel0 sel1 sel2 sel3 sel4 sample_en xfer evaluate track int_reset cal comp_q nowtap_analog
+
+* CONTROLLER
+* Bridge delays: 20 ps input threshold, 200 ps clock to output (a kit flip-flop at tt), 100 ps output edges.
+aadc [clk rst_n start start_raw tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 comp_q]
++ [d_clk d_rst_n d_start d_start_raw d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_comp_q] to_logic
+actrl [d_clk d_rst_n d_start d_start_raw d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_comp_q]
++ [o_sel4 o_sel3 o_sel2 o_sel1 o_sel0 o_sample_en o_xfer o_evaluate o_track o_int_reset o_cal o_busy o_done o_frame
++ o_dout o_overflow] controller
+adac [o_sel4 o_sel3 o_sel2 o_sel1 o_sel0 o_sample_en o_xfer o_evaluate o_track o_int_reset o_cal o_busy o_done
++ o_frame o_dout o_overflow]
++ [sel4 sel3 sel2 sel1 sel0 sample_en xfer evaluate track int_reset cal busy done frame dout overflow] to_analog
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nowtap_ctrl.vvp"] delay=200p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* OUTPUT PINS
+xbbusy busy_o busy vdda 0 sg13g2_buf_1
+xbdone done_o done vdda 0 sg13g2_buf_1
+xbframe frame_o frame vdda 0 sg13g2_buf_1
+xbdout dout_o dout vdda 0 sg13g2_buf_1
+xbovf overflow_o overflow vdda 0 sg13g2_buf_1
+cbusy busy_o 0 5f
+cdone done_o 0 5f
+cframe frame_o 0 5f
+cdout dout_o 0 5f
+covf overflow_o 0 5f
+

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn. The reviews worked concrete cases through the
+plan by hand (headroom, range, stability and start-up at the worst corner, the controller's sequences and the CPU time of
+the longest run) and reported only faults with a failing case. A second reading of the plan added cases C1 to C3. The table
+keeps each finding with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The s0 edge crossed the clock gate, tap 0, a buffer, five mux levels and the phi1e driver, so code 0 sampled 2 to
+       5 ns late and the first bounce of the tap was never seen.
+     - serious
+     - The strobe leaves on the falling clock edge 20 ns ahead of s0, through a trimmed pre-delay and an 8:1 base select.
+       The trim search sets trim and base.
+     - delay bench at every corner (code0_ns, code31_ns)
+   * - R2
+     - Reset held the summing nodes at vcmi with the OTA open loop, so V0 = (1 + gm R) Vos, 6 to 9 Vos at ss_cold through
+       weakly inverted short switches.
+     - serious
+     - Long-channel output short whose conductance exceeds gm at every corner. V0 has its own 0.6% line in the scale
+       budget.
+     - startup bench (v0_mv) at every corner; channel bench (v0_mv)
+   * - R3
+     - With sigma(Vos) near 1.5 mV and the pedestal 10% low, about 14% of parts overflowed at -5 mV.
+     - serious
+     - Input pair and sinks sized together for sigma(Vos) of 0.5 mV. The pedestal is one unit switched across rppd taps
+       50 mV apart.
+     - range_minus5mv and the mc bench (not built yet, listed in signoff/pending)
+   * - R4
+     - Only comp_q ended a conversion, so an input below range or a dead comparator left busy high for good.
+     - serious
+     - A conversion ends at 1023 with overflow set, and done always comes.
+     - rtl/nowtap_ctrl.sv; the controller's self-checking bench is not built yet (signoff/pending)
+   * - R5
+     - Calibrating before every +100 mV channel run gave about 250 CPU-minutes per CI run.
+     - serious
+     - start_raw runs the raw conversion alone with the stored Ncal. The CI plan follows the timed first runs.
+     - channel bench (start_raw); run times in the README
+   * - R6
+     - The SC CMFB node has no DC path, so .op and .ac decks stop or settle at a wrong point. The hold phase, where the
+       comparator evaluates, has the higher feedback factor and was not checked.
+     - serious
+     - Gain and phase margin are taken in the integrator after a transient has settled the CMFB, in both phases.
+       ota.pm_deg is the worse of the two.
+     - ota bench at every corner
+   * - m1
+     - Cc of 2 units could not reach 3 mV of comparator offset.
+     - minor
+     - Cc is 8 units per side.
+     - comparator schematic; mc bench (not built yet)
+   * - m2
+     - The noise estimate counted only the sampling kT/C at 27 C.
+     - minor
+     - Transfer and comparator noise at 105 C are counted, about 75 uV rms per reading.
+     - model (not built yet)
+   * - m3
+     - vcmi made as 10 uA through rppd rose to 0.33 V at wcs and left 50 mV of tail headroom at ss_cold.
+     - minor
+     - vcmi is 0.25 V.
+     - ota and startup benches at ss_cold
+   * - m4
+     - The StrongARM input common mode at vcmo was below the threshold of short NMOS devices at ss_cold.
+     - minor
+     - The Cc top plates reset to vcmc, about 0.7 vdda.
+     - channel bench at ss_cold
+   * - m5
+     - The last code's instant assumed exact 1.0 ns steps.
+     - minor
+     - At 1.15 ns, code 31 samples at s0 + 35.7 ns, inside the track window.
+     - delay bench (code31_ns)
+   * - C1
+     - The phases stop in reset, so the CMFB starts from an undefined state. A start right after reset calibrated while
+       the outputs were still stuck, so Ncal came out high with no flag, and every later start_raw reused it.
+     - serious
+     - After reset the controller runs the phases with int_reset and busy high for 32 integrator cycles and accepts no
+       start until busy falls.
+     - measure bench, started at the first clock that the controller accepts
+   * - C2
+     - int_reset had no timing. Released on an s0 edge through the controller's clock tree and drivers, it could end
+       after phi2 had opened at tap code 0, so the first packet was lost but counted.
+     - serious
+     - int_reset is released on the s3 edge of the last reset cycle, after phi2 has closed and before the first counted
+       transfer.
+     - channel bench at tap code 0 (channel_first_step)
+   * - C3
+     - Nothing held code 0 to the clock edge. With a trimmed step of 0.88 ns and 1 ns of fixed delay, base 7 still
+       sampled 1.4 ns early, and every delay row passed.
+     - serious
+     - The base range is checked against the trimmed step range and the fixed delay at both extremes. The delay bench
+       reports code 0 in steps from the s0 edge.
+     - delay bench (delay_code0)

@@ -1,0 +1,107 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import channel  # noqa: E402
+
+UNIT = "w=5.72u l=5.72u"
+
+
+def netlist(sampling=5, feedback=16, pedestal=1, taps=("pedlo", "pedhi")):
+    lines = [".subckt frontend a b"]
+    lines += [f"xcsp{index} top{index} bot{index} cap_cmim {UNIT}" for index in range(sampling)]
+    lines += [f"xcsn{index} x y cap_cmim {UNIT}" for index in range(sampling)]
+    lines += [f"xcpedp{index} p q cap_cmim {UNIT}" for index in range(pedestal)]
+    lines += [f"xrped0 refn {taps[0]} vssa rppd w=0.5u l=14u", f"xrped1 {taps[0]} {taps[1]} vssa rppd w=0.5u l=4u",
+              f"xrped2 {taps[1]} refp vssa rppd w=0.5u l=14u", ".ends"]
+    lines += [".subckt integrator a b"] + [f"xcfp{index} s o cap_cmim {UNIT}" for index in range(feedback)] + [".ends"]
+    return "\n".join(lines)
+
+
+def test_nominal_counts_from_the_capacitors():
+    assert channel.predicted_count(netlist()) == 12
+    assert channel.predicted_count(netlist(), tap_volts=0.0) == 128
+    assert channel.predicted_count(netlist(), tap_volts=0.01) == 64
+
+
+def test_a_halved_feedback_capacitor_halves_the_count():
+    assert channel.predicted_count(netlist(feedback=8), tap_volts=0.0) == 64
+
+
+def test_swapped_pedestal_taps_are_refused():
+    with pytest.raises(channel.MeasureError):
+        channel.predicted_count(netlist(taps=("pedhi", "pedlo")), tap_volts=0.0)
+
+
+def test_missing_capacitors_are_refused():
+    with pytest.raises(channel.MeasureError):
+        channel.predicted_count(netlist(pedestal=0))
+    with pytest.raises(channel.MeasureError):
+        channel.predicted_count(".subckt frontend a\n.ends\n")
+
+
+def frame_wave(ncal, nraw, bits=20):
+    time = np.arange(0, 2e-6, 0.1e-9)
+    start = 400e-9 + 0.3e-9
+    frame = ((time >= start) & (time < start + bits * channel.CLOCK)) * 1.2
+    word = [int(bit) for bit in f"{ncal:010b}{nraw:010b}"]
+    index = np.clip(((time - start) // channel.CLOCK).astype(int), 0, 19)
+    dout = np.where(frame > 0, np.take(word, index), 0) * 1.2
+    return time, dout, frame
+
+
+def test_frame_decodes_both_codes_in_order():
+    assert channel.decode_frame(*frame_wave(128, 12), 0.6) == (128, 12)
+    assert channel.decode_frame(*frame_wave(12, 128), 0.6) == (12, 128)
+    assert channel.decode_frame(*frame_wave(1, 512), 0.6) == (1, 512)
+
+
+def test_missing_or_short_frames_are_refused():
+    time, dout, frame = frame_wave(128, 12)
+    with pytest.raises(channel.MeasureError):
+        channel.decode_frame(time, dout, frame * 0, 0.6)
+    with pytest.raises(channel.MeasureError):
+        channel.decode_frame(*frame_wave(128, 12, bits=10), 0.6)
+
+
+def test_crossing_interpolates_and_keeps_its_sense():
+    time = np.linspace(0, 1e-6, 101)
+    ramp = time * 1e6
+    assert channel.crossing(time, ramp, 0.25, True) == pytest.approx(0.25e-6)
+    with pytest.raises(channel.MeasureError):
+        channel.crossing(time, ramp, 0.25, False)
+
+
+def held_wave(steps):
+    """A stair that takes step j during cycle j after the release."""
+    held = np.concatenate([[0.0], np.cumsum(steps)])
+    release = 1e-6
+    time = np.arange(0, release + channel.CYCLE * (len(steps) + 1), 1e-9)
+    index = np.clip(np.floor((time - release) / channel.CYCLE).astype(int) + 1, 0, len(steps))
+    return time, held[index], release
+
+
+def test_steps_of_a_clean_conversion():
+    steps = np.full(12, 0.034)
+    time, wave, release = held_wave(steps)
+    held = channel.held_outputs(time, wave, release, 12)
+    assert channel.step_ratios(held, 12) == pytest.approx((1.0, 1.0))
+
+
+def test_a_lost_first_transfer_and_clipping_show():
+    steps = np.full(13, 0.034)
+    steps[0] = 0.0
+    steps[12] = 0.010
+    held = np.concatenate([[0.0], np.cumsum(steps)])
+    first, last = channel.step_ratios(held, 13)
+    assert first == pytest.approx(0.0)
+    assert last == pytest.approx(0.010 / (0.034 * 3 / 4))
+
+
+def test_a_falling_integrator_is_refused():
+    held = -np.arange(13) * 0.034
+    with pytest.raises(channel.MeasureError):
+        channel.step_ratios(held, 12)

@@ -1,0 +1,69 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+DECK = Path(__file__).resolve().parent.parent / "benches/measure.sp"
+CLOCK = 40e-9
+
+
+def control_block():
+    return re.search(r"(?ms)^\.control\n.*?^\.endc\n", DECK.read_text())[0]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.4e} {value:g}" for time, value in points) + ")"
+
+
+def run(folder, ncal, nraw, frame_bits=20, load_ohms=4000):
+    start, frame = 1e-6, 3e-6
+    word = f"{ncal:010b}{nraw:010b}"
+    dout = [(0, 0)]
+    for index, bit in enumerate(word):
+        level = 1.2 * int(bit)
+        dout += [(frame + CLOCK * index + 0.1e-9, level), (frame + CLOCK * (index + 1), level)]
+    frame_source = "0" if frame_bits is None else pwl([(0, 0), (frame, 0), (frame + 0.1e-9, 1.2),
+                                                        (frame + CLOCK * frame_bits, 1.2),
+                                                        (frame + CLOCK * frame_bits + 0.1e-9, 0)])
+    lines = [
+        "measure decode check",
+        "vsup vdda_s 0 1.2",
+        f"rload vdda_s 0 {load_ohms}",
+        f"vcal cal 0 {pwl([(0, 0), (start, 0), (start + 0.1e-9, 1.2), (2e-6, 1.2), (2e-6 + 0.1e-9, 0)])}",
+        f"vframe frame_o 0 {frame_source}",
+        f"vdout dout_o 0 {pwl(dout)}",
+        "vovf overflow_o 0 0",
+        ".tran 1n 4.2u",
+        control_block(),
+        ".end",
+    ]
+    (folder / "decode.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "decode.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)\s*$", done.stdout)}, done.stdout
+
+
+def test_nominal_pair_reads_ten_millivolts(tmp_path):
+    values, _ = run(tmp_path, 128, 64)
+    assert (values["ncal"], values["nraw"]) == (128, 64)
+    assert values["reading_mv"] == pytest.approx(10.0)
+    assert values["reading_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert values["idd_ma"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_swapped_pair_flips_the_sign(tmp_path):
+    values, _ = run(tmp_path, 64, 128)
+    assert values["reading_mv"] == pytest.approx(-10.0)
+    assert values["reading_error_mv"] == pytest.approx(20.0)
+
+
+def test_unequal_codes_decode_in_place(tmp_path):
+    values, _ = run(tmp_path, 129, 65)
+    assert (values["ncal"], values["nraw"]) == (129, 65)
+    assert values["reading_mv"] == pytest.approx(1280 * (1 / 65 - 1 / 129))
+
+
+def test_missing_frame_leaves_no_reading(tmp_path):
+    values, log = run(tmp_path, 128, 64, frame_bits=None)
+    assert "t_frame" in log and "failed" in log
+    assert "reading_error_mv" not in values or values["reading_error_mv"] != values["reading_error_mv"]
