@@ -157,7 +157,7 @@ DECK = """nowtap channel: start_raw at +100 mV, tap code 0
 xstart start_raw busy_o done_o vdda 0 sg13g2_nor2_1
 vstart start 0 0
 
-.tran 1n 10.5u
+.tran 5n 10.5u
 .control
 save v(vdda_s) v(int_reset) v(frame_o) v(dout_o) v(xdut.outp) v(xdut.outn)
 run

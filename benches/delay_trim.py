@@ -7,9 +7,9 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-T_S0 = 25e-9  # nominal s0 edge in every deck
+T_S0 = 225e-9  # nominal s0 edge in every deck
 TARGET_STEP = 1.0e-9
-TRIM_FIXED_UNITS = 14  # DAC current is 14 + trim units
+TRIM_FIXED_UNITS = 17  # DAC current is 17 + trim units
 
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
@@ -23,9 +23,11 @@ def bits(value, count):
 
 
 def deck(trim, base, code):
-    # Only the s3 falling edge to the sampling instant is simulated: the run starts in the
-    # second half of s3 from a DC point, which equals the steady state of the static bias.
-    tstop = T_S0 + (code * 1.2 + 5.0) * 1e-9
+    # Only the s3 falling edge to the sampling instant is simulated, 200 ns after a supply ramp.
+    # The ramp starts from zero volts because the operating point at vdd fails to converge at ss_cold,
+    # and the wait lets the pulses left by power-up run out of a slow line. The 50 ps step limit keeps
+    # each instant within 10 ps of a run at 10 ps and reltol 1e-5, where 100 ps was 0.13 ns off.
+    tstop = T_S0 + (code * 1.6 + 15.0) * 1e-9  # room for a slow line at trim 8
     levels = []
     for name, value, count in (("sel", code, 5), ("base", base, 3), ("trim", trim, 4)):
         for i, bit in enumerate(bits(value, count)):
@@ -36,16 +38,16 @@ def deck(trim, base, code):
 .include {NETLIST}
 
 * SUPPLY
-vsup vdda_s 0 {{vdd}}
+vsup vdda_s 0 pwl(0 0 5n {{vdd}})
 rsup vdda_s vdda 0.5
 
 * CONTROLLER WINDOWS
-* clk falls at s3 + 20 ns (5 ns) and rises at s0 (25 ns).
-vclk clk_s 0 pwl(0 {{vdd}} 5n {{vdd}} 5.15n 0 25n 0 25.15n {{vdd}} 45n {{vdd}} 45.15n 0)
-vsen sample_en_s 0 pwl(0 {{vdd}} 25n {{vdd}} 25.15n 0)
-vtrack track_s 0 pwl(0 0 5n 0 5.15n {{vdd}})
-vxfer xfer_s 0 pwl(0 0 25n 0 25.15n {{vdd}})
-veval evaluate_s 0 pwl(0 {{vdd}} 5n {{vdd}} 5.15n 0)
+* clk falls at s3 + 20 ns (205 ns) and rises at s0 (225 ns).
+vclk clk_s 0 pwl(0 0 5n {{vdd}} 205n {{vdd}} 205.15n 0 225n 0 225.15n {{vdd}} 245n {{vdd}} 245.15n 0)
+vsen sample_en_s 0 pwl(0 0 5n {{vdd}} 225n {{vdd}} 225.15n 0)
+vtrack track_s 0 pwl(0 0 205n 0 205.15n {{vdd}})
+vxfer xfer_s 0 pwl(0 0 225n 0 225.15n {{vdd}})
+veval evaluate_s 0 pwl(0 0 5n {{vdd}} 205n {{vdd}} 205.15n 0)
 xbclk clk clk_s vdda 0 sg13g2_buf_2
 xbsen sample_en sample_en_s vdda 0 sg13g2_buf_2
 xbtrack track track_s vdda 0 sg13g2_buf_2
@@ -79,11 +81,11 @@ cckcmp ck_cmp 0 30f
 
 .control
 save clk phi1e vdda
-tran 100p {tstop:.4g}
-meas tran vmid find v(vdda) at=1n
+tran 50p {tstop:.4g}
+meas tran vmid find v(vdda) at=100n
 let half = vmid / 2
-meas tran t_s0 when v(clk)=$&half rise=1 td=20n
-meas tran t_phi1e when v(phi1e)=$&half fall=1 td=10n
+meas tran t_s0 when v(clk)=$&half rise=1 td=220n
+meas tran t_phi1e when v(phi1e)=$&half fall=1 td=205n
 let instant_ns = (t_phi1e - t_s0) * 1e9
 print instant_ns
 .endc

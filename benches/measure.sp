@@ -14,7 +14,7 @@ nowtap measure: start, calibration and raw conversions at +10 mV on the whole ch
 xstart start busy_o done_o vdda 0 sg13g2_nor2_1
 vraw start_raw 0 0
 
-.tran 1n 41u
+.tran 5n 41u
 
 .control
 save v(vdda_s) v(cal) v(frame_o) v(dout_o) v(overflow_o) vsup#branch

@@ -28,12 +28,12 @@ vsel2 tap_sel2 0 0
 vsel1 tap_sel1 0 0
 vsel0 tap_sel0 0 0
 
-* TRIM 10 AND BASE 3 FROM THE DELAY BENCH'S SEARCH AT TT
+* TRIM 5 AND BASE 3 FROM THE DELAY BENCH'S SEARCH AT TT
 * A constant tap input makes the sampling instant immaterial here, so the typical codes serve every corner.
-vtrim3 trim3 0 {vdd}
-vtrim2 trim2 0 0
-vtrim1 trim1 0 {vdd}
-vtrim0 trim0 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 {vdd}
 vbase2 base2 0 0
 vbase1 base1 0 {vdd}
 vbase0 base0 0 {vdd}

@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification before any circuit was drawn. The reviews worked concrete cases through the
 plan by hand (headroom, range, stability and start-up at the worst corner, the controller's sequences and the CPU time of
 the longest run) and reported only faults with a failing case. A second reading of the plan added cases C1 to C3. The table
-keeps each finding with its fix and the test or run that covers it.
+keeps each finding with its fix and the test or run that covers it. Rows D0 to D4 come from a review of the
+binary-stage delay line that replaced the tapped line after the first CI run.
 
 .. list-table::
    :header-rows: 1
@@ -83,18 +84,53 @@ keeps each finding with its fix and the test or run that covers it.
      - serious
      - After reset the controller runs the phases with int_reset and busy high for 32 integrator cycles and accepts no
        start until busy falls.
-     - measure bench, started at the first clock that the controller accepts
+     - measure bench, started at the first clock that the controller accepts (no figure yet, listed in
+       signoff/pending)
    * - C2
      - int_reset had no timing. Released on an s0 edge through the controller's clock tree and drivers, it could end
        after phi2 had opened at tap code 0, so the first packet was lost but counted.
      - serious
      - int_reset is released on the s3 edge of the last reset cycle, after phi2 has closed and before the first counted
        transfer.
-     - channel bench at tap code 0 (channel_first_step)
+     - channel bench at tap code 0 (channel_first_step, 1.0015 at tt and ss_cold)
    * - C3
      - Nothing held code 0 to the clock edge. With a trimmed step of 0.88 ns and 1 ns of fixed delay, base 7 still
        sampled 1.4 ns early, and every delay row passed.
      - serious
-     - The base range is checked against the trimmed step range and the fixed delay at both extremes. The delay bench
-       reports code 0 in steps from the s0 edge.
+     - The pre-delay is 15 taps, so base 0 to 7 puts code 0 15 to 22 trimmed steps after the strobe, which absorbs
+       the fixed delay of the clock gate, the eight stages and the phi1e driver. The delay bench's delay_code0 row
+       fails where base cannot reach.
      - delay bench (delay_code0)
+   * - D0
+     - The tapped line with its balanced 32:1 mux held 689 of the channel's 1009 transistors and switched all 55 taps
+       twice a cycle, so neither whole-channel bench finished in CI.
+     - serious
+     - Binary stages (base 1, 2 and 4 taps, line 1 to 16 taps), each with a chain path and a bypass through the same
+       NAND2 gates, and the unused chain held quiet. A path difference adds once per set bit, so the worst step is at a
+       major carry such as code 15 to 16.
+     - delay bench at every corner (step_min_ns, step_max_ns, monotonic)
+   * - D1
+     - The delay bench limited its time step only by its 100 ps print step. Code 17 at tt read 16.556 ns against
+       16.429 ns in a run at 10 ps and reltol 1e-5, so the step figures carried up to 0.13 ns of solver error.
+     - serious
+     - A 50 ps step limit, which puts codes 17 and 18 within 5 ps of the tight runs.
+     - delay bench at every corner
+   * - D2
+     - With 14 fixed DAC units, ss_cold needed trim 15 and still gave a 1.025 ns mean step, while trims 0 to 5 were
+       never chosen.
+     - serious
+     - 17 fixed units.
+     - delay bench (trim_code) at every corner
+   * - D3
+     - Base moves code 0 by whole taps, so with the best base code 0 can still lie half a step from s0. At ss_cold a
+       further 0.83 ns of fixed delay would leave both neighbouring bases 0.508 steps away.
+     - minor
+     - A half-tap base stage is planned. It needs a fourth base pin, so it waits for the next interface change and is
+       listed in signoff/pending.
+     - delay bench (delay_code0)
+   * - D4
+     - Only bases 1 to 3 were chosen at any corner, so about 1.9 ns of extra fixed delay at ss left no base within half
+       a step.
+     - minor
+     - The pre-delay went from 16 to 15 taps.
+     - delay bench (base_code) at every corner

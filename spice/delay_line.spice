@@ -1,10 +1,11 @@
-* Written by tools/make_delay_line.py 16: edit the generator, not this file
+* Written by tools/make_delay_line.py 15: edit the generator, not this file
 .subckt delay_line vdda vssa in base0 base1 base2 sel0 sel1 sel2 sel3 sel4 trim0 trim1 trim2 trim3 idl out
 
 * BIAS AND TRIM DAC
-* The idl diode runs 10 uA as 24 units, so one unit is 0.42 uA; the DAC output is 14 + trim units.
+* The idl diode runs 10 uA as 24 units, so one unit is 0.42 uA; the DAC output is 17 + trim units.
+* With 14 fixed units ss_cold needed trim 15 and still ran 2.5% slow.
 xmref idl idl vdda vdda sg13_lv_pmos w=1u l=2u m=24 ; reference diode
-xmfix vbn idl vdda vdda sg13_lv_pmos w=1u l=2u m=14 ; fixed 14 units
+xmfix vbn idl vdda vdda sg13_lv_pmos w=1u l=2u m=17 ; fixed 17 units
 xitrim0 trim0_b trim0 vdda vssa sg13g2_inv_1
 xmsw0 src0 trim0_b vdda vdda sg13_lv_pmos w=1u l=0.13u ; trim switch
 xmbit0 vbn idl src0 vdda sg13_lv_pmos w=1u l=2u m=1 ; 1 unit
@@ -18,374 +19,381 @@ xitrim3 trim3_b trim3 vdda vssa sg13g2_inv_1
 xmsw3 src3 trim3_b vdda vdda sg13_lv_pmos w=1u l=0.13u ; trim switch
 xmbit3 vbn idl src3 vdda sg13_lv_pmos w=1u l=2u m=8 ; 8 units
 xmdiode vbn vbn vssa vssa sg13_lv_nmos w=1u l=1u m=2 ; cell current is half the DAC current
-cvbn vbn vssa 20f ; estimated wire load
+cvbn vbn vssa 30f ; estimated wire load
 
 * INPUT
 xbin d0 in vdda vssa sg13g2_buf_1
 
-* PRE-DELAY AND BASE TAPS
+* PRE-DELAY
 * Every inverter is starved on its NMOS side only, so each edge of the strobe sees one
-* starved stage per tap and the strobe keeps its width along the line.
-xpd1a d1_mid d0 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd1a d1_mid d0 sd1a vssa sg13_lv_nmos w=1u l=0.13u
-xsd1a sd1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd1b d1 d1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd1b d1 d1_mid sd1b vssa sg13_lv_nmos w=1u l=0.13u
-xsd1b sd1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd2a d2_mid d1 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd2a d2_mid d1 sd2a vssa sg13_lv_nmos w=1u l=0.13u
-xsd2a sd2a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd2b d2 d2_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd2b d2 d2_mid sd2b vssa sg13_lv_nmos w=1u l=0.13u
-xsd2b sd2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd3a d3_mid d2 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd3a d3_mid d2 sd3a vssa sg13_lv_nmos w=1u l=0.13u
-xsd3a sd3a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd3b d3 d3_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd3b d3 d3_mid sd3b vssa sg13_lv_nmos w=1u l=0.13u
-xsd3b sd3b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd4a d4_mid d3 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd4a d4_mid d3 sd4a vssa sg13_lv_nmos w=1u l=0.13u
-xsd4a sd4a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd4b d4 d4_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd4b d4 d4_mid sd4b vssa sg13_lv_nmos w=1u l=0.13u
-xsd4b sd4b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd5a d5_mid d4 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd5a d5_mid d4 sd5a vssa sg13_lv_nmos w=1u l=0.13u
-xsd5a sd5a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd5b d5 d5_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd5b d5 d5_mid sd5b vssa sg13_lv_nmos w=1u l=0.13u
-xsd5b sd5b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd6a d6_mid d5 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd6a d6_mid d5 sd6a vssa sg13_lv_nmos w=1u l=0.13u
-xsd6a sd6a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd6b d6 d6_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd6b d6 d6_mid sd6b vssa sg13_lv_nmos w=1u l=0.13u
-xsd6b sd6b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd7a d7_mid d6 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd7a d7_mid d6 sd7a vssa sg13_lv_nmos w=1u l=0.13u
-xsd7a sd7a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd7b d7 d7_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd7b d7 d7_mid sd7b vssa sg13_lv_nmos w=1u l=0.13u
-xsd7b sd7b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd8a d8_mid d7 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd8a d8_mid d7 sd8a vssa sg13_lv_nmos w=1u l=0.13u
-xsd8a sd8a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd8b d8 d8_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd8b d8 d8_mid sd8b vssa sg13_lv_nmos w=1u l=0.13u
-xsd8b sd8b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd9a d9_mid d8 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd9a d9_mid d8 sd9a vssa sg13_lv_nmos w=1u l=0.13u
-xsd9a sd9a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd9b d9 d9_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd9b d9 d9_mid sd9b vssa sg13_lv_nmos w=1u l=0.13u
-xsd9b sd9b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd10a d10_mid d9 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd10a d10_mid d9 sd10a vssa sg13_lv_nmos w=1u l=0.13u
-xsd10a sd10a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd10b d10 d10_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd10b d10 d10_mid sd10b vssa sg13_lv_nmos w=1u l=0.13u
-xsd10b sd10b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd11a d11_mid d10 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd11a d11_mid d10 sd11a vssa sg13_lv_nmos w=1u l=0.13u
-xsd11a sd11a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd11b d11 d11_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd11b d11 d11_mid sd11b vssa sg13_lv_nmos w=1u l=0.13u
-xsd11b sd11b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd12a d12_mid d11 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd12a d12_mid d11 sd12a vssa sg13_lv_nmos w=1u l=0.13u
-xsd12a sd12a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd12b d12 d12_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd12b d12 d12_mid sd12b vssa sg13_lv_nmos w=1u l=0.13u
-xsd12b sd12b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd13a d13_mid d12 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd13a d13_mid d12 sd13a vssa sg13_lv_nmos w=1u l=0.13u
-xsd13a sd13a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd13b d13 d13_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd13b d13 d13_mid sd13b vssa sg13_lv_nmos w=1u l=0.13u
-xsd13b sd13b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd14a d14_mid d13 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd14a d14_mid d13 sd14a vssa sg13_lv_nmos w=1u l=0.13u
-xsd14a sd14a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd14b d14 d14_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd14b d14 d14_mid sd14b vssa sg13_lv_nmos w=1u l=0.13u
-xsd14b sd14b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd15a d15_mid d14 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd15a d15_mid d14 sd15a vssa sg13_lv_nmos w=1u l=0.13u
-xsd15a sd15a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd15b d15 d15_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd15b d15 d15_mid sd15b vssa sg13_lv_nmos w=1u l=0.13u
-xsd15b sd15b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd16a d16_mid d15 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd16a d16_mid d15 sd16a vssa sg13_lv_nmos w=1u l=0.13u
-xsd16a sd16a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd16b d16 d16_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd16b d16 d16_mid sd16b vssa sg13_lv_nmos w=1u l=0.13u
-xsd16b sd16b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd17a d17_mid d16 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd17a d17_mid d16 sd17a vssa sg13_lv_nmos w=1u l=0.13u
-xsd17a sd17a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd17b d17 d17_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd17b d17 d17_mid sd17b vssa sg13_lv_nmos w=1u l=0.13u
-xsd17b sd17b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd18a d18_mid d17 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd18a d18_mid d17 sd18a vssa sg13_lv_nmos w=1u l=0.13u
-xsd18a sd18a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd18b d18 d18_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd18b d18 d18_mid sd18b vssa sg13_lv_nmos w=1u l=0.13u
-xsd18b sd18b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd19a d19_mid d18 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd19a d19_mid d18 sd19a vssa sg13_lv_nmos w=1u l=0.13u
-xsd19a sd19a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd19b d19 d19_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd19b d19 d19_mid sd19b vssa sg13_lv_nmos w=1u l=0.13u
-xsd19b sd19b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd20a d20_mid d19 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd20a d20_mid d19 sd20a vssa sg13_lv_nmos w=1u l=0.13u
-xsd20a sd20a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd20b d20 d20_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd20b d20 d20_mid sd20b vssa sg13_lv_nmos w=1u l=0.13u
-xsd20b sd20b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd21a d21_mid d20 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd21a d21_mid d20 sd21a vssa sg13_lv_nmos w=1u l=0.13u
-xsd21a sd21a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd21b d21 d21_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd21b d21 d21_mid sd21b vssa sg13_lv_nmos w=1u l=0.13u
-xsd21b sd21b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd22a d22_mid d21 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd22a d22_mid d21 sd22a vssa sg13_lv_nmos w=1u l=0.13u
-xsd22a sd22a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd22b d22 d22_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd22b d22 d22_mid sd22b vssa sg13_lv_nmos w=1u l=0.13u
-xsd22b sd22b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd23a d23_mid d22 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd23a d23_mid d22 sd23a vssa sg13_lv_nmos w=1u l=0.13u
-xsd23a sd23a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpd23b d23 d23_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnd23b d23 d23_mid sd23b vssa sg13_lv_nmos w=1u l=0.13u
-xsd23b sd23b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+* starved stage per tap and the strobe keeps its width along the line. The 2u/1u inverter
+* loads its neighbour enough for a 1 ns tap near trim 10, and the 1u/1u starving device
+* mirrors vbn. The pre-delay uses the same taps as the line, so it follows the trim and the
+* corner, and the base stages take up what is left of the 20 ns ahead of s0.
+xppt1a pt1_mid d0 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt1a pt1_mid d0 spt1a vssa sg13_lv_nmos w=1u l=0.13u
+xspt1a spt1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt1b pt1 pt1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt1b pt1 pt1_mid spt1b vssa sg13_lv_nmos w=1u l=0.13u
+xspt1b spt1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt2a pt2_mid pt1 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt2a pt2_mid pt1 spt2a vssa sg13_lv_nmos w=1u l=0.13u
+xspt2a spt2a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt2b pt2 pt2_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt2b pt2 pt2_mid spt2b vssa sg13_lv_nmos w=1u l=0.13u
+xspt2b spt2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt3a pt3_mid pt2 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt3a pt3_mid pt2 spt3a vssa sg13_lv_nmos w=1u l=0.13u
+xspt3a spt3a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt3b pt3 pt3_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt3b pt3 pt3_mid spt3b vssa sg13_lv_nmos w=1u l=0.13u
+xspt3b spt3b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt4a pt4_mid pt3 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt4a pt4_mid pt3 spt4a vssa sg13_lv_nmos w=1u l=0.13u
+xspt4a spt4a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt4b pt4 pt4_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt4b pt4 pt4_mid spt4b vssa sg13_lv_nmos w=1u l=0.13u
+xspt4b spt4b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt5a pt5_mid pt4 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt5a pt5_mid pt4 spt5a vssa sg13_lv_nmos w=1u l=0.13u
+xspt5a spt5a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt5b pt5 pt5_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt5b pt5 pt5_mid spt5b vssa sg13_lv_nmos w=1u l=0.13u
+xspt5b spt5b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt6a pt6_mid pt5 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt6a pt6_mid pt5 spt6a vssa sg13_lv_nmos w=1u l=0.13u
+xspt6a spt6a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt6b pt6 pt6_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt6b pt6 pt6_mid spt6b vssa sg13_lv_nmos w=1u l=0.13u
+xspt6b spt6b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt7a pt7_mid pt6 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt7a pt7_mid pt6 spt7a vssa sg13_lv_nmos w=1u l=0.13u
+xspt7a spt7a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt7b pt7 pt7_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt7b pt7 pt7_mid spt7b vssa sg13_lv_nmos w=1u l=0.13u
+xspt7b spt7b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt8a pt8_mid pt7 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt8a pt8_mid pt7 spt8a vssa sg13_lv_nmos w=1u l=0.13u
+xspt8a spt8a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt8b pt8 pt8_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt8b pt8 pt8_mid spt8b vssa sg13_lv_nmos w=1u l=0.13u
+xspt8b spt8b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt9a pt9_mid pt8 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt9a pt9_mid pt8 spt9a vssa sg13_lv_nmos w=1u l=0.13u
+xspt9a spt9a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt9b pt9 pt9_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt9b pt9 pt9_mid spt9b vssa sg13_lv_nmos w=1u l=0.13u
+xspt9b spt9b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt10a pt10_mid pt9 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt10a pt10_mid pt9 spt10a vssa sg13_lv_nmos w=1u l=0.13u
+xspt10a spt10a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt10b pt10 pt10_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt10b pt10 pt10_mid spt10b vssa sg13_lv_nmos w=1u l=0.13u
+xspt10b spt10b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt11a pt11_mid pt10 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt11a pt11_mid pt10 spt11a vssa sg13_lv_nmos w=1u l=0.13u
+xspt11a spt11a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt11b pt11 pt11_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt11b pt11 pt11_mid spt11b vssa sg13_lv_nmos w=1u l=0.13u
+xspt11b spt11b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt12a pt12_mid pt11 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt12a pt12_mid pt11 spt12a vssa sg13_lv_nmos w=1u l=0.13u
+xspt12a spt12a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt12b pt12 pt12_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt12b pt12 pt12_mid spt12b vssa sg13_lv_nmos w=1u l=0.13u
+xspt12b spt12b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt13a pt13_mid pt12 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt13a pt13_mid pt12 spt13a vssa sg13_lv_nmos w=1u l=0.13u
+xspt13a spt13a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt13b pt13 pt13_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt13b pt13 pt13_mid spt13b vssa sg13_lv_nmos w=1u l=0.13u
+xspt13b spt13b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt14a pt14_mid pt13 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt14a pt14_mid pt13 spt14a vssa sg13_lv_nmos w=1u l=0.13u
+xspt14a spt14a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt14b pt14 pt14_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt14b pt14 pt14_mid spt14b vssa sg13_lv_nmos w=1u l=0.13u
+xspt14b spt14b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt15a pt15_mid pt14 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt15a pt15_mid pt14 spt15a vssa sg13_lv_nmos w=1u l=0.13u
+xspt15a spt15a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xppt15b pt15 pt15_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnpt15b pt15 pt15_mid spt15b vssa sg13_lv_nmos w=1u l=0.13u
+xspt15b spt15b vbn vssa vssa sg13_lv_nmos w=1u l=1u
 
-* BASE MUX
-xbm0 bmux0 d15 d16 d17 d18 base0 base1 vdda vssa sg13g2_mux4_1
-xbm1 bmux1 d19 d20 d21 d22 base0 base1 vdda vssa sg13g2_mux4_1
-xbm2 l0 bmux0 bmux1 base2 vdda vssa sg13g2_mux2_1
-cl0 l0 vssa 5f ; estimated wire load
+* BASE STAGES
+* Stage k adds 2^k taps when its bit is set. The strobe takes one of two NAND paths that
+* differ only by the chain, so the gate delay is common to both settings of the bit. The
+* unused path is held, so its chain stays quiet and draws no switching current.
+xib0 base0_b base0 vdda vssa sg13g2_inv_1
+xgb0d b0_d pt15 base0 vdda vssa sg13g2_nand2_1
+xgb0p b0_p pt15 base0_b vdda vssa sg13g2_nand2_1
+xpb0t1a b0t1_mid b0_d vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb0t1a b0t1_mid b0_d sb0t1a vssa sg13_lv_nmos w=1u l=0.13u
+xsb0t1a sb0t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpb0t1b b0t1 b0t1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb0t1b b0t1 b0t1_mid sb0t1b vssa sg13_lv_nmos w=1u l=0.13u
+xsb0t1b sb0t1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xgb0o bo0 b0t1 b0_p vdda vssa sg13g2_nand2_1
+cb0 bo0 vssa 3f ; estimated wire load
+xib1 base1_b base1 vdda vssa sg13g2_inv_1
+xgb1d b1_d bo0 base1 vdda vssa sg13g2_nand2_1
+xgb1p b1_p bo0 base1_b vdda vssa sg13g2_nand2_1
+xpb1t1a b1t1_mid b1_d vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb1t1a b1t1_mid b1_d sb1t1a vssa sg13_lv_nmos w=1u l=0.13u
+xsb1t1a sb1t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpb1t1b b1t1 b1t1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb1t1b b1t1 b1t1_mid sb1t1b vssa sg13_lv_nmos w=1u l=0.13u
+xsb1t1b sb1t1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpb1t2a b1t2_mid b1t1 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb1t2a b1t2_mid b1t1 sb1t2a vssa sg13_lv_nmos w=1u l=0.13u
+xsb1t2a sb1t2a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpb1t2b b1t2 b1t2_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb1t2b b1t2 b1t2_mid sb1t2b vssa sg13_lv_nmos w=1u l=0.13u
+xsb1t2b sb1t2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xgb1o bo1 b1t2 b1_p vdda vssa sg13g2_nand2_1
+cb1 bo1 vssa 3f ; estimated wire load
+xib2 base2_b base2 vdda vssa sg13g2_inv_1
+xgb2d b2_d bo1 base2 vdda vssa sg13g2_nand2_1
+xgb2p b2_p bo1 base2_b vdda vssa sg13g2_nand2_1
+xpb2t1a b2t1_mid b2_d vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb2t1a b2t1_mid b2_d sb2t1a vssa sg13_lv_nmos w=1u l=0.13u
+xsb2t1a sb2t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpb2t1b b2t1 b2t1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb2t1b b2t1 b2t1_mid sb2t1b vssa sg13_lv_nmos w=1u l=0.13u
+xsb2t1b sb2t1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpb2t2a b2t2_mid b2t1 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb2t2a b2t2_mid b2t1 sb2t2a vssa sg13_lv_nmos w=1u l=0.13u
+xsb2t2a sb2t2a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpb2t2b b2t2 b2t2_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb2t2b b2t2 b2t2_mid sb2t2b vssa sg13_lv_nmos w=1u l=0.13u
+xsb2t2b sb2t2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpb2t3a b2t3_mid b2t2 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb2t3a b2t3_mid b2t2 sb2t3a vssa sg13_lv_nmos w=1u l=0.13u
+xsb2t3a sb2t3a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpb2t3b b2t3 b2t3_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb2t3b b2t3 b2t3_mid sb2t3b vssa sg13_lv_nmos w=1u l=0.13u
+xsb2t3b sb2t3b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpb2t4a b2t4_mid b2t3 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb2t4a b2t4_mid b2t3 sb2t4a vssa sg13_lv_nmos w=1u l=0.13u
+xsb2t4a sb2t4a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpb2t4b b2t4 b2t4_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnb2t4b b2t4 b2t4_mid sb2t4b vssa sg13_lv_nmos w=1u l=0.13u
+xsb2t4b sb2t4b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xgb2o bo2 b2t4 b2_p vdda vssa sg13g2_nand2_1
+cb2 bo2 vssa 3f ; estimated wire load
 
-* TAPPED LINE
-xpl1a l1_mid l0 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl1a l1_mid l0 sl1a vssa sg13_lv_nmos w=1u l=0.13u
-xsl1a sl1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl1b l1 l1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl1b l1 l1_mid sl1b vssa sg13_lv_nmos w=1u l=0.13u
-xsl1b sl1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl2a l2_mid l1 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl2a l2_mid l1 sl2a vssa sg13_lv_nmos w=1u l=0.13u
-xsl2a sl2a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl2b l2 l2_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl2b l2 l2_mid sl2b vssa sg13_lv_nmos w=1u l=0.13u
-xsl2b sl2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl3a l3_mid l2 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl3a l3_mid l2 sl3a vssa sg13_lv_nmos w=1u l=0.13u
-xsl3a sl3a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl3b l3 l3_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl3b l3 l3_mid sl3b vssa sg13_lv_nmos w=1u l=0.13u
-xsl3b sl3b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl4a l4_mid l3 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl4a l4_mid l3 sl4a vssa sg13_lv_nmos w=1u l=0.13u
-xsl4a sl4a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl4b l4 l4_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl4b l4 l4_mid sl4b vssa sg13_lv_nmos w=1u l=0.13u
-xsl4b sl4b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl5a l5_mid l4 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl5a l5_mid l4 sl5a vssa sg13_lv_nmos w=1u l=0.13u
-xsl5a sl5a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl5b l5 l5_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl5b l5 l5_mid sl5b vssa sg13_lv_nmos w=1u l=0.13u
-xsl5b sl5b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl6a l6_mid l5 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl6a l6_mid l5 sl6a vssa sg13_lv_nmos w=1u l=0.13u
-xsl6a sl6a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl6b l6 l6_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl6b l6 l6_mid sl6b vssa sg13_lv_nmos w=1u l=0.13u
-xsl6b sl6b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl7a l7_mid l6 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl7a l7_mid l6 sl7a vssa sg13_lv_nmos w=1u l=0.13u
-xsl7a sl7a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl7b l7 l7_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl7b l7 l7_mid sl7b vssa sg13_lv_nmos w=1u l=0.13u
-xsl7b sl7b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl8a l8_mid l7 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl8a l8_mid l7 sl8a vssa sg13_lv_nmos w=1u l=0.13u
-xsl8a sl8a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl8b l8 l8_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl8b l8 l8_mid sl8b vssa sg13_lv_nmos w=1u l=0.13u
-xsl8b sl8b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl9a l9_mid l8 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl9a l9_mid l8 sl9a vssa sg13_lv_nmos w=1u l=0.13u
-xsl9a sl9a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl9b l9 l9_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl9b l9 l9_mid sl9b vssa sg13_lv_nmos w=1u l=0.13u
-xsl9b sl9b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl10a l10_mid l9 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl10a l10_mid l9 sl10a vssa sg13_lv_nmos w=1u l=0.13u
-xsl10a sl10a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl10b l10 l10_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl10b l10 l10_mid sl10b vssa sg13_lv_nmos w=1u l=0.13u
-xsl10b sl10b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl11a l11_mid l10 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl11a l11_mid l10 sl11a vssa sg13_lv_nmos w=1u l=0.13u
-xsl11a sl11a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl11b l11 l11_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl11b l11 l11_mid sl11b vssa sg13_lv_nmos w=1u l=0.13u
-xsl11b sl11b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl12a l12_mid l11 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl12a l12_mid l11 sl12a vssa sg13_lv_nmos w=1u l=0.13u
-xsl12a sl12a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl12b l12 l12_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl12b l12 l12_mid sl12b vssa sg13_lv_nmos w=1u l=0.13u
-xsl12b sl12b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl13a l13_mid l12 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl13a l13_mid l12 sl13a vssa sg13_lv_nmos w=1u l=0.13u
-xsl13a sl13a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl13b l13 l13_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl13b l13 l13_mid sl13b vssa sg13_lv_nmos w=1u l=0.13u
-xsl13b sl13b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl14a l14_mid l13 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl14a l14_mid l13 sl14a vssa sg13_lv_nmos w=1u l=0.13u
-xsl14a sl14a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl14b l14 l14_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl14b l14 l14_mid sl14b vssa sg13_lv_nmos w=1u l=0.13u
-xsl14b sl14b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl15a l15_mid l14 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl15a l15_mid l14 sl15a vssa sg13_lv_nmos w=1u l=0.13u
-xsl15a sl15a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl15b l15 l15_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl15b l15 l15_mid sl15b vssa sg13_lv_nmos w=1u l=0.13u
-xsl15b sl15b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl16a l16_mid l15 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl16a l16_mid l15 sl16a vssa sg13_lv_nmos w=1u l=0.13u
-xsl16a sl16a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl16b l16 l16_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl16b l16 l16_mid sl16b vssa sg13_lv_nmos w=1u l=0.13u
-xsl16b sl16b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl17a l17_mid l16 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl17a l17_mid l16 sl17a vssa sg13_lv_nmos w=1u l=0.13u
-xsl17a sl17a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl17b l17 l17_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl17b l17 l17_mid sl17b vssa sg13_lv_nmos w=1u l=0.13u
-xsl17b sl17b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl18a l18_mid l17 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl18a l18_mid l17 sl18a vssa sg13_lv_nmos w=1u l=0.13u
-xsl18a sl18a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl18b l18 l18_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl18b l18 l18_mid sl18b vssa sg13_lv_nmos w=1u l=0.13u
-xsl18b sl18b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl19a l19_mid l18 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl19a l19_mid l18 sl19a vssa sg13_lv_nmos w=1u l=0.13u
-xsl19a sl19a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl19b l19 l19_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl19b l19 l19_mid sl19b vssa sg13_lv_nmos w=1u l=0.13u
-xsl19b sl19b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl20a l20_mid l19 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl20a l20_mid l19 sl20a vssa sg13_lv_nmos w=1u l=0.13u
-xsl20a sl20a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl20b l20 l20_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl20b l20 l20_mid sl20b vssa sg13_lv_nmos w=1u l=0.13u
-xsl20b sl20b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl21a l21_mid l20 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl21a l21_mid l20 sl21a vssa sg13_lv_nmos w=1u l=0.13u
-xsl21a sl21a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl21b l21 l21_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl21b l21 l21_mid sl21b vssa sg13_lv_nmos w=1u l=0.13u
-xsl21b sl21b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl22a l22_mid l21 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl22a l22_mid l21 sl22a vssa sg13_lv_nmos w=1u l=0.13u
-xsl22a sl22a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl22b l22 l22_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl22b l22 l22_mid sl22b vssa sg13_lv_nmos w=1u l=0.13u
-xsl22b sl22b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl23a l23_mid l22 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl23a l23_mid l22 sl23a vssa sg13_lv_nmos w=1u l=0.13u
-xsl23a sl23a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl23b l23 l23_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl23b l23 l23_mid sl23b vssa sg13_lv_nmos w=1u l=0.13u
-xsl23b sl23b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl24a l24_mid l23 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl24a l24_mid l23 sl24a vssa sg13_lv_nmos w=1u l=0.13u
-xsl24a sl24a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl24b l24 l24_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl24b l24 l24_mid sl24b vssa sg13_lv_nmos w=1u l=0.13u
-xsl24b sl24b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl25a l25_mid l24 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl25a l25_mid l24 sl25a vssa sg13_lv_nmos w=1u l=0.13u
-xsl25a sl25a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl25b l25 l25_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl25b l25 l25_mid sl25b vssa sg13_lv_nmos w=1u l=0.13u
-xsl25b sl25b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl26a l26_mid l25 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl26a l26_mid l25 sl26a vssa sg13_lv_nmos w=1u l=0.13u
-xsl26a sl26a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl26b l26 l26_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl26b l26 l26_mid sl26b vssa sg13_lv_nmos w=1u l=0.13u
-xsl26b sl26b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl27a l27_mid l26 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl27a l27_mid l26 sl27a vssa sg13_lv_nmos w=1u l=0.13u
-xsl27a sl27a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl27b l27 l27_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl27b l27 l27_mid sl27b vssa sg13_lv_nmos w=1u l=0.13u
-xsl27b sl27b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl28a l28_mid l27 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl28a l28_mid l27 sl28a vssa sg13_lv_nmos w=1u l=0.13u
-xsl28a sl28a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl28b l28 l28_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl28b l28 l28_mid sl28b vssa sg13_lv_nmos w=1u l=0.13u
-xsl28b sl28b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl29a l29_mid l28 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl29a l29_mid l28 sl29a vssa sg13_lv_nmos w=1u l=0.13u
-xsl29a sl29a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl29b l29 l29_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl29b l29 l29_mid sl29b vssa sg13_lv_nmos w=1u l=0.13u
-xsl29b sl29b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl30a l30_mid l29 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl30a l30_mid l29 sl30a vssa sg13_lv_nmos w=1u l=0.13u
-xsl30a sl30a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl30b l30 l30_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl30b l30 l30_mid sl30b vssa sg13_lv_nmos w=1u l=0.13u
-xsl30b sl30b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl31a l31_mid l30 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl31a l31_mid l30 sl31a vssa sg13_lv_nmos w=1u l=0.13u
-xsl31a sl31a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl31b l31 l31_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl31b l31 l31_mid sl31b vssa sg13_lv_nmos w=1u l=0.13u
-xsl31b sl31b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl32a l32_mid l31 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl32a l32_mid l31 sl32a vssa sg13_lv_nmos w=1u l=0.13u
-xsl32a sl32a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xpl32b l32 l32_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnl32b l32 l32_mid sl32b vssa sg13_lv_nmos w=1u l=0.13u
-xsl32b sl32b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-
-* OUTPUT MUX
-* Every code passes mux4, mux4 and mux2, so the mux delay is common to all taps.
-xsm0 smux0 l1 l2 l3 l4 sel0 sel1 vdda vssa sg13g2_mux4_1
-xsm1 smux1 l5 l6 l7 l8 sel0 sel1 vdda vssa sg13g2_mux4_1
-xsm2 smux2 l9 l10 l11 l12 sel0 sel1 vdda vssa sg13g2_mux4_1
-xsm3 smux3 l13 l14 l15 l16 sel0 sel1 vdda vssa sg13g2_mux4_1
-xsm4 smux4 l17 l18 l19 l20 sel0 sel1 vdda vssa sg13g2_mux4_1
-xsm5 smux5 l21 l22 l23 l24 sel0 sel1 vdda vssa sg13g2_mux4_1
-xsm6 smux6 l25 l26 l27 l28 sel0 sel1 vdda vssa sg13g2_mux4_1
-xsm7 smux7 l29 l30 l31 l32 sel0 sel1 vdda vssa sg13g2_mux4_1
-xsn0 snux0 smux0 smux1 smux2 smux3 sel2 sel3 vdda vssa sg13g2_mux4_1
-xsn1 snux1 smux4 smux5 smux6 smux7 sel2 sel3 vdda vssa sg13g2_mux4_1
-xso out snux0 snux1 sel4 vdda vssa sg13g2_mux2_2
-csm0 smux0 vssa 5f ; estimated wire load
-csm1 smux1 vssa 5f ; estimated wire load
-csm2 smux2 vssa 5f ; estimated wire load
-csm3 smux3 vssa 5f ; estimated wire load
-csm4 smux4 vssa 5f ; estimated wire load
-csm5 smux5 vssa 5f ; estimated wire load
-csm6 smux6 vssa 5f ; estimated wire load
-csm7 smux7 vssa 5f ; estimated wire load
-csn0 snux0 vssa 10f ; estimated wire load
-csn1 snux1 vssa 10f ; estimated wire load
+* LINE STAGES
+* Every code passes the same eight stages, so the gate delay is common to all codes.
+xil0 sel0_b sel0 vdda vssa sg13g2_inv_1
+xgl0d l0_d bo2 sel0 vdda vssa sg13g2_nand2_1
+xgl0p l0_p bo2 sel0_b vdda vssa sg13g2_nand2_1
+xpl0t1a l0t1_mid l0_d vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl0t1a l0t1_mid l0_d sl0t1a vssa sg13_lv_nmos w=1u l=0.13u
+xsl0t1a sl0t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl0t1b l0t1 l0t1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl0t1b l0t1 l0t1_mid sl0t1b vssa sg13_lv_nmos w=1u l=0.13u
+xsl0t1b sl0t1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xgl0o lo0 l0t1 l0_p vdda vssa sg13g2_nand2_1
+cl0 lo0 vssa 3f ; estimated wire load
+xil1 sel1_b sel1 vdda vssa sg13g2_inv_1
+xgl1d l1_d lo0 sel1 vdda vssa sg13g2_nand2_1
+xgl1p l1_p lo0 sel1_b vdda vssa sg13g2_nand2_1
+xpl1t1a l1t1_mid l1_d vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl1t1a l1t1_mid l1_d sl1t1a vssa sg13_lv_nmos w=1u l=0.13u
+xsl1t1a sl1t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl1t1b l1t1 l1t1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl1t1b l1t1 l1t1_mid sl1t1b vssa sg13_lv_nmos w=1u l=0.13u
+xsl1t1b sl1t1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl1t2a l1t2_mid l1t1 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl1t2a l1t2_mid l1t1 sl1t2a vssa sg13_lv_nmos w=1u l=0.13u
+xsl1t2a sl1t2a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl1t2b l1t2 l1t2_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl1t2b l1t2 l1t2_mid sl1t2b vssa sg13_lv_nmos w=1u l=0.13u
+xsl1t2b sl1t2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xgl1o lo1 l1t2 l1_p vdda vssa sg13g2_nand2_1
+cl1 lo1 vssa 3f ; estimated wire load
+xil2 sel2_b sel2 vdda vssa sg13g2_inv_1
+xgl2d l2_d lo1 sel2 vdda vssa sg13g2_nand2_1
+xgl2p l2_p lo1 sel2_b vdda vssa sg13g2_nand2_1
+xpl2t1a l2t1_mid l2_d vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl2t1a l2t1_mid l2_d sl2t1a vssa sg13_lv_nmos w=1u l=0.13u
+xsl2t1a sl2t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl2t1b l2t1 l2t1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl2t1b l2t1 l2t1_mid sl2t1b vssa sg13_lv_nmos w=1u l=0.13u
+xsl2t1b sl2t1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl2t2a l2t2_mid l2t1 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl2t2a l2t2_mid l2t1 sl2t2a vssa sg13_lv_nmos w=1u l=0.13u
+xsl2t2a sl2t2a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl2t2b l2t2 l2t2_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl2t2b l2t2 l2t2_mid sl2t2b vssa sg13_lv_nmos w=1u l=0.13u
+xsl2t2b sl2t2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl2t3a l2t3_mid l2t2 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl2t3a l2t3_mid l2t2 sl2t3a vssa sg13_lv_nmos w=1u l=0.13u
+xsl2t3a sl2t3a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl2t3b l2t3 l2t3_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl2t3b l2t3 l2t3_mid sl2t3b vssa sg13_lv_nmos w=1u l=0.13u
+xsl2t3b sl2t3b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl2t4a l2t4_mid l2t3 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl2t4a l2t4_mid l2t3 sl2t4a vssa sg13_lv_nmos w=1u l=0.13u
+xsl2t4a sl2t4a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl2t4b l2t4 l2t4_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl2t4b l2t4 l2t4_mid sl2t4b vssa sg13_lv_nmos w=1u l=0.13u
+xsl2t4b sl2t4b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xgl2o lo2 l2t4 l2_p vdda vssa sg13g2_nand2_1
+cl2 lo2 vssa 3f ; estimated wire load
+xil3 sel3_b sel3 vdda vssa sg13g2_inv_1
+xgl3d l3_d lo2 sel3 vdda vssa sg13g2_nand2_1
+xgl3p l3_p lo2 sel3_b vdda vssa sg13g2_nand2_1
+xpl3t1a l3t1_mid l3_d vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t1a l3t1_mid l3_d sl3t1a vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t1a sl3t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t1b l3t1 l3t1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t1b l3t1 l3t1_mid sl3t1b vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t1b sl3t1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t2a l3t2_mid l3t1 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t2a l3t2_mid l3t1 sl3t2a vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t2a sl3t2a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t2b l3t2 l3t2_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t2b l3t2 l3t2_mid sl3t2b vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t2b sl3t2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t3a l3t3_mid l3t2 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t3a l3t3_mid l3t2 sl3t3a vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t3a sl3t3a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t3b l3t3 l3t3_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t3b l3t3 l3t3_mid sl3t3b vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t3b sl3t3b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t4a l3t4_mid l3t3 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t4a l3t4_mid l3t3 sl3t4a vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t4a sl3t4a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t4b l3t4 l3t4_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t4b l3t4 l3t4_mid sl3t4b vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t4b sl3t4b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t5a l3t5_mid l3t4 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t5a l3t5_mid l3t4 sl3t5a vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t5a sl3t5a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t5b l3t5 l3t5_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t5b l3t5 l3t5_mid sl3t5b vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t5b sl3t5b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t6a l3t6_mid l3t5 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t6a l3t6_mid l3t5 sl3t6a vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t6a sl3t6a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t6b l3t6 l3t6_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t6b l3t6 l3t6_mid sl3t6b vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t6b sl3t6b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t7a l3t7_mid l3t6 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t7a l3t7_mid l3t6 sl3t7a vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t7a sl3t7a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t7b l3t7 l3t7_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t7b l3t7 l3t7_mid sl3t7b vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t7b sl3t7b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t8a l3t8_mid l3t7 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t8a l3t8_mid l3t7 sl3t8a vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t8a sl3t8a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl3t8b l3t8 l3t8_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl3t8b l3t8 l3t8_mid sl3t8b vssa sg13_lv_nmos w=1u l=0.13u
+xsl3t8b sl3t8b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xgl3o lo3 l3t8 l3_p vdda vssa sg13g2_nand2_1
+cl3 lo3 vssa 3f ; estimated wire load
+xil4 sel4_b sel4 vdda vssa sg13g2_inv_1
+xgl4d l4_d lo3 sel4 vdda vssa sg13g2_nand2_1
+xgl4p l4_p lo3 sel4_b vdda vssa sg13g2_nand2_1
+xpl4t1a l4t1_mid l4_d vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t1a l4t1_mid l4_d sl4t1a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t1a sl4t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t1b l4t1 l4t1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t1b l4t1 l4t1_mid sl4t1b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t1b sl4t1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t2a l4t2_mid l4t1 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t2a l4t2_mid l4t1 sl4t2a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t2a sl4t2a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t2b l4t2 l4t2_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t2b l4t2 l4t2_mid sl4t2b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t2b sl4t2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t3a l4t3_mid l4t2 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t3a l4t3_mid l4t2 sl4t3a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t3a sl4t3a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t3b l4t3 l4t3_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t3b l4t3 l4t3_mid sl4t3b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t3b sl4t3b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t4a l4t4_mid l4t3 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t4a l4t4_mid l4t3 sl4t4a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t4a sl4t4a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t4b l4t4 l4t4_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t4b l4t4 l4t4_mid sl4t4b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t4b sl4t4b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t5a l4t5_mid l4t4 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t5a l4t5_mid l4t4 sl4t5a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t5a sl4t5a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t5b l4t5 l4t5_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t5b l4t5 l4t5_mid sl4t5b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t5b sl4t5b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t6a l4t6_mid l4t5 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t6a l4t6_mid l4t5 sl4t6a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t6a sl4t6a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t6b l4t6 l4t6_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t6b l4t6 l4t6_mid sl4t6b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t6b sl4t6b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t7a l4t7_mid l4t6 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t7a l4t7_mid l4t6 sl4t7a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t7a sl4t7a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t7b l4t7 l4t7_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t7b l4t7 l4t7_mid sl4t7b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t7b sl4t7b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t8a l4t8_mid l4t7 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t8a l4t8_mid l4t7 sl4t8a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t8a sl4t8a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t8b l4t8 l4t8_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t8b l4t8 l4t8_mid sl4t8b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t8b sl4t8b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t9a l4t9_mid l4t8 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t9a l4t9_mid l4t8 sl4t9a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t9a sl4t9a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t9b l4t9 l4t9_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t9b l4t9 l4t9_mid sl4t9b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t9b sl4t9b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t10a l4t10_mid l4t9 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t10a l4t10_mid l4t9 sl4t10a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t10a sl4t10a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t10b l4t10 l4t10_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t10b l4t10 l4t10_mid sl4t10b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t10b sl4t10b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t11a l4t11_mid l4t10 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t11a l4t11_mid l4t10 sl4t11a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t11a sl4t11a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t11b l4t11 l4t11_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t11b l4t11 l4t11_mid sl4t11b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t11b sl4t11b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t12a l4t12_mid l4t11 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t12a l4t12_mid l4t11 sl4t12a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t12a sl4t12a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t12b l4t12 l4t12_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t12b l4t12 l4t12_mid sl4t12b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t12b sl4t12b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t13a l4t13_mid l4t12 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t13a l4t13_mid l4t12 sl4t13a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t13a sl4t13a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t13b l4t13 l4t13_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t13b l4t13 l4t13_mid sl4t13b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t13b sl4t13b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t14a l4t14_mid l4t13 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t14a l4t14_mid l4t13 sl4t14a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t14a sl4t14a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t14b l4t14 l4t14_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t14b l4t14 l4t14_mid sl4t14b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t14b sl4t14b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t15a l4t15_mid l4t14 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t15a l4t15_mid l4t14 sl4t15a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t15a sl4t15a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t15b l4t15 l4t15_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t15b l4t15 l4t15_mid sl4t15b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t15b sl4t15b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t16a l4t16_mid l4t15 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t16a l4t16_mid l4t15 sl4t16a vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t16a sl4t16a vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xpl4t16b l4t16 l4t16_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+xnl4t16b l4t16 l4t16_mid sl4t16b vssa sg13_lv_nmos w=1u l=0.13u
+xsl4t16b sl4t16b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xgl4o out l4t16 l4_p vdda vssa sg13g2_nand2_1
+cl4 out vssa 3f ; estimated wire load
 .ends delay_line

@@ -7,3 +7,110 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Seen in: the decode test of the measure bench (tests/test_measure_decode.py), on a synthetic frame.
 - Cause: ngspice's `vector(20)` holds 0 to 19, not zeros, so bits that read 0 kept their index as a weight.
 - Fix: the bit vector starts as `0 * vector(20)`, and each bit is set to 1 only where dout is above half the supply.
+
+## Front end read a step of 19.2 mV at +10 mV
+
+- Seen in: the integrator step bench at tt.
+- Cause: the raw-side input mux device had its gate and source swapped, so tap reached the plate through the wrong path.
+- Fix: pin order of the mux device corrected, after which the step read 6.18 mV against 6.25 mV.
+
+## Summing nodes drifted to 0.5 V after reset release
+
+- Seen in: the integrator step bench at tt.
+- Cause: the bottom plates float in phi2, so nothing restores the summing nodes' common mode after reset. It followed the
+  output common mode while the CMFB was still settling.
+- Fix: CMFB refresh capacitors raised from 50 fF to 100 fF, and the release comes only after the CMFB has settled (the
+  controller's 32-cycle warm-up). Junction leakage of those nodes over a long count at ff_hot is not simulated yet.
+
+## Output common mode 20 to 40 mV under vcmo
+
+- Seen in: the startup bench at tt and ss_cold.
+- Cause: the CMFB-controlled PMOS sources had only 0.14 V across them.
+- Fix: vbpc lowered and the sources widened from 24 um to 28 um. The error is 11 mV at tt and about 25 mV at ss_cold,
+  which still misses the cmfb_startup row there.
+
+## OTA gain 52 dB at tt
+
+- Seen in: the ota bench at tt (held output over the summing-node difference), and as a step that shrinks from 6.19 mV
+  to 6.12 mV over 16 cycles in the integrator step bench.
+- Cause: not isolated yet. The folded branches are likely short of headroom, so a cascode or a current source sits near
+  triode.
+- Fix: open. Gain boosting of the NMOS cascodes is the planned fallback. The row is listed in signoff/pending.
+
+## AC deck of the OTA found no operating point
+
+- Seen in: a first ota deck that froze the switches and broke the loop with a large L and C.
+- Cause: the frozen netlist's operating point did not converge under gmin or source stepping. The cause is not known.
+- Fix: the ota bench now takes the gain and the phase margin from a transient of the integrator with its real phases
+  and loads, after the CMFB has settled. The margin is estimated from the overshoot of the loop's step response.
+
+## Comparator offset of +75 mV at tt
+
+- Seen in: the comparator threshold bench at tt.
+- Cause: a fast tail (4u/0.13u) pulled both StrongARM gates down by 0.3 V in 100 ps. That charge flowed back through
+  input switches passing 0.75 V on one side and 0.35 V on the other, whose resistances differ, so the common-mode kick
+  became differential.
+- Fix: a weak long tail and wide input switches with the PMOS three times the NMOS. The residual is 0 to 0.5 mV at tt and
+  1 to 1.5 mV at ss_cold.
+
+## Comparator disturbed the held integrator outputs by 30 mV
+
+- Seen in: the comparator threshold bench at tt, 1 ns after ck_eval.
+- Cause: ck_cmp reset the StrongARM on the edge that opens the input switches, so the gates and bottom plates were
+  bootstrapped above vdda and the switch junctions leaked.
+- Fix: the StrongARM clock is held by a NOR latch until ck_ref rises, then delayed by a kit delay cell. The disturbance
+  1 ns after ck_eval is now 0.14 mV or less at every corner.
+
+## Strobe lost inside the delay line
+
+- Seen in: the delay bench at tt, after about 22 taps.
+- Cause: only one of the two inverters of each tap was starved, so the falling edge ran about ten times faster than the
+  rising edge and caught it.
+- Fix: the NMOS of every inverter is starved, so each edge passes one starved stage per tap.
+
+## Delay step of 0.55 ns at mid trim
+
+- Seen in: the delay bench at tt.
+- Cause: the starved nodes were too lightly loaded.
+- Fix: inverters doubled to 2u/1u, which gave 1.07 ns at trim 8 and 0.995 ns at trim 10.
+
+## Whole-channel transient slower than planned
+
+- Seen in: the first timed channel runs at tt, and the first CI run, where the channel bench (45 minutes) and the
+  measure bench (100 minutes) timed out at every corner.
+- Cause: ngspice reduces trtol from 7 to 1 once XSPICE devices (the d_cosim bridges) are present. The tapped delay line
+  held 689 of the channel's 1009 transistors, and its whole length of 55 taps switched twice in every cycle. A 3 us
+  probe at tt took 103 CPU seconds with the line left out and over 600 with it.
+- Fix: xtrtol=7 in the simulator options and a new delay line. Its base and line are binary stages whose unused
+  chains are held, so at code 0 only the pre-delay and the base taps switch. The line is down to about 450
+  transistors. At reltol 1e-3 the same 3 us probe took 91 CPU seconds with a line of this kind, against 436 with the
+  old line, but see the next entry.
+
+## Whole channel stopped with 'timestep too small' at reltol 1e-3
+
+- Seen in: the measure bench at tt and the channel bench at tt, ss_cold, ff and ff_hot, all run at reltol 1e-3.
+- Cause: not isolated. Most stops fell within 1 ns of a clock edge, and the Icarus shim of d_cosim, which cannot
+  abandon a rejected time step, reported time reversals before some of them. Trapezoidal integration stopped too.
+- Fix: the whole channel runs at reltol 1e-4 with gear, as the block benches do.
+
+## Delay instants 0.13 ns off at a 100 ps step limit
+
+- Seen in: a review of the new delay line, code 17 at tt (trim 9, base 2), which read 16.556 ns in the delay bench and
+  16.429 ns at reltol 1e-5 with a 10 ps step limit. The tt step_min of 0.893 ns came from that error.
+- Cause: the bench's 100 ps print step was also its step limit, too coarse for the starved edges.
+- Fix: a 50 ps step limit, which put codes 17 and 18 within 5 ps of the tight runs.
+
+## Trim range ran out at ss_cold
+
+- Seen in: the delay bench at ss_cold, which chose trim 15 with a mean step of 1.025 ns, while the other corners chose
+  6 to 10.
+- Cause: the DAC's 14 fixed units left too little current for the slowest corner.
+- Fix: 17 fixed units. The pre-delay went from 16 to 15 taps at the same time, because bases 4 to 7 were never chosen.
+
+## Delay bench found no operating point at ss_cold
+
+- Seen in: the delay bench at ss_cold in the first CI run (trim 8, base 0, code 0).
+- Cause: the deck started from an operating point at full supply, and gmin and source stepping both failed at -40 C.
+- Fix: each point ramps the supply from zero and waits 60 ns before the s3 falling edge, so the power-up state
+  washes out of the line. On the old line at tt, with a 120 ns wait, code 0 read -0.109 ns against -0.104 ns from
+  the deck that started at full supply.

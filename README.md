@@ -1,0 +1,118 @@
+# nowtap
+
+nowtap is a substrate-noise monitor IP for a 1.2 V microcontroller on IHP SG13G2. It samples a substrate tap beside the
+analog blocks at a chosen instant, 0 to 31 ns after the 25 MHz core clock edge, and returns a calibrated reading, so that a
+chip team can see how much core switching reaches its converters.
+
+The channel integrates to a threshold. Every fourth core clock a bottom-plate-sampled front end takes the tap against a
+quiet reference, and a fully differential switched-capacitor integrator adds that charge and a pedestal worth 10 mV. The
+controller counts integrator cycles until a StrongARM comparator sees the output cross 0.4 V differential. A calibration
+conversion with the inputs shorted gives Ncal, the raw conversion gives Nraw, and the reading is
+1.28 V x (1/Nraw - 1/Ncal). A 10 mV input gives Nraw = 64 against Ncal = 128.
+
+The sampling instant is the falling edge of phi1e, set by a strobe that leaves on the falling clock edge 20 ns ahead of
+s0 and runs through a current-starved delay line. The line has a 16-tap pre-delay, three base stages (1, 2 and 4 taps)
+that put code 0 on the s0 edge, and five line stages (1 to 16 taps) selected by the tap code. A stage whose bit is clear
+holds its chain, so only the taps in use switch. trim[3:0] sets the starving current so that a tap is 1 ns at each
+corner.
+
+```
+ clk ─┬──────────────────────────────► nowtap_ctrl (SystemVerilog) ──► busy, done, frame, dout, overflow
+      │   sample_en xfer evaluate track int_reset cal sel[4:0] ◄──┘   ▲ comp_q
+      ▼                                                               │
+ phasegen ── strobe ──► delay_line (pre-delay, base[2:0], sel[4:0] stages, trim[3:0]) ── strobe_d ──► phasegen
+      │ phi1e phi1 phi2                                   ck_ref ck_eval ck_cmp │
+      ▼                                                                        ▼
+ tap, tapref ──► integrator (front end, pedestal, folded-cascode OTA, SC CMFB, Cf, reset) ──► comparator ──► comp_q
+ refp, refn ─────────────────────────────────────────────────────────────────────────────────┘
+ ibias ──► bias ──► OTA bias, vcmi, vcmo, vcmc, delay-line current
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet). The whole channel runs with the controller in the
+loop through ngspice's d_cosim on Icarus. The delay figures come from `signoff sim signoff/nowtap.toml delay` on the
+current netlist, and the ota and startup figures from the first CI run (those benches have not changed since).
+
+| Row | Limit | Figure | Corners | Run |
+|---|---|---|---|---|
+| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | none yet, the run exceeds its time limit | tt | bench measure |
+| supply_current | at most 0.6 mA | none yet | tt | bench measure |
+| channel_code: count at +100 mV | 11 to 13 | 12 at tt and ss_cold | tt, ss_cold | bench channel (see below) |
+| channel_count: count minus prediction | at most 1 | 0 at tt and ss_cold | tt, ss_cold | bench channel (see below) |
+| channel_clipping: last step ratio | at least 0.9 | 0.987 at tt, 0.989 at ss_cold | tt, ss_cold | bench channel (see below) |
+| ota_gain | at least 66 dB | 40.2 (ss) to 55.6 (ff), not met | all five | bench ota |
+| ota_stability | at least 60 deg | 74.9 at every corner, the floor of the overshoot estimate (no overshoot) | all five | bench ota |
+| cmfb_startup | at most 20 mV | 1.1 (ff_hot) to 24.6 (ss_cold), not met at ss_cold | all five | bench startup |
+| delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.886 (ss_cold) to 1.067 (tt) | all five | bench delay |
+| delay_monotonic | 1 | 1 | all five | bench delay |
+| delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.02 (ff) to 0.19 (tt) | all five | bench delay |
+
+The channel figures come from the channel bench's deck run directly in ngspice at tt and ss_cold, on an earlier
+version of the delay line (16 pre-delay taps, 14 fixed DAC units, trim 9 and base 2). The first step at tap code 0 was
+1.0015 of the next three at both corners (channel_first_step, own row), so no transfer is lost at reset release.
+
+The trim search chose these codes:
+
+| Corner | trim | base | step_min (ns) | step_max (ns) | code 0 (ns) | code 31 (ns) |
+|---|---|---|---|---|---|---|
+| tt | 5 | 3 | 0.976 | 1.067 | -0.197 | 31.358 |
+| ss | 7 | 3 | 0.891 | 1.019 | 0.150 | 30.840 |
+| ss_cold | 13 | 3 | 0.886 | 1.031 | 0.178 | 30.938 |
+| ff | 4 | 4 | 0.961 | 1.053 | 0.020 | 31.083 |
+| ff_hot | 3 | 4 | 0.978 | 1.031 | -0.036 | 30.918 |
+
+The channel's prediction is still the closed-form count from the capacitors and the pedestal divider in the simulated
+netlist, n (Cs Vin + Cp Vped) / Cf reaching 0.4 V, because the Python model is not built yet. Rows that are not met, and
+every part that is not built yet, are listed in signoff/pending, which CI prints.
+
+## Commands
+
+The main job, the whole channel at typical on a +100 mV conversion:
+
+    make typ
+
+The tests, as CI runs them (`.ci/run` installs the Python packages and then calls this):
+
+    make test
+
+`make test` builds the controller for d_cosim from source, runs the pytest tests of the bench measurements, then
+`signoff run signoff/nowtap.toml` whole, and prints signoff/pending. `make corners` runs the channel and block benches
+at every corner without signing off.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the build machines (`signoff help`). It judges every row
+of signoff/nowtap.limits.toml, an exact copy of the locked specification rows, over the corners and the benches that
+signoff/nowtap.toml names. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
+failed is on the pending list.
+
+## Run times
+
+The whole channel runs at reltol 1e-4 with gear, as the block benches do. At reltol 1e-3 it was four to five times
+faster but stopped with 'timestep too small' within a few microseconds at most corners (doc/failures.md). CPU times
+are ngspice's, taken while eight to ten runs shared the machine's eight cores.
+
+| Run | Simulated | CPU time |
+|---|---|---|
+| channel deck at tt, run directly | 10.5 us | 1897 s |
+| channel deck at ss_cold, run directly | 10.5 us | 2350 s |
+| delay bench, one corner (38 points) | 38 x 0.3 us | 2430 to 2600 s |
+| measure deck at tt | 41 us | about 7400 s at the channel's rate, so it runs out of its 60 minutes in CI |
+
+The CI plan follows these rates: the channel bench has 90 minutes at each corner and the delay bench 90, so the whole
+`signoff run` takes about an hour and a half on eight cores, well over the 30-minute aim.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file, and nowtap_analog, the analog top level |
+| rtl/ | nowtap_ctrl.sv, the controller |
+| benches/ | ngspice decks and command benches, the d_cosim wrapper |
+| signoff/ | the configuration, the locked rows and the pending list |
+| tests/ | pytest tests of the bench measurements |
+| tools/ | the generator of the delay line netlist |
+| doc/ | design review table and design failures |
+
+The Python packages (numpy, scipy, pytest) come from PyPI and are listed in requirements.txt.
