@@ -31,16 +31,18 @@ corner.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet). The whole channel runs with the controller in the
-loop through ngspice's d_cosim on Icarus. The delay figures come from `signoff sim signoff/nowtap.toml delay` on the
-current netlist, and the ota and startup figures from the first CI run (those benches have not changed since).
+loop through ngspice's d_cosim on Icarus. The channel and delay figures come from `.ci/run` on a clean clone of the
+commit that replaced the delay line, and the ota and startup figures from the first CI run (those benches have not
+changed since).
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | none yet, the run exceeds its time limit | tt | bench measure |
+| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | none yet, the run exceeds its time limit and a direct run stopped at 25.5 us | tt | bench measure |
 | supply_current | at most 0.6 mA | none yet | tt | bench measure |
-| channel_code: count at +100 mV | 11 to 13 | 12 at tt and ss_cold | tt, ss_cold | bench channel (see below) |
-| channel_count: count minus prediction | at most 1 | 0 at tt and ss_cold | tt, ss_cold | bench channel (see below) |
-| channel_clipping: last step ratio | at least 0.9 | 0.987 at tt, 0.989 at ss_cold | tt, ss_cold | bench channel (see below) |
+| channel_code: count at +100 mV | 11 to 13 | 12, and 13 at ss | all five | bench channel |
+| channel_count: count minus prediction | at most 1 | 0, and 1 at ss | all five | bench channel |
+| channel_clipping: last step ratio | at least 0.9 | 0.915 (ss) to 0.994 (ff) | all five | bench channel |
+| channel_first_step (own row): first step over the next three | 0.9 to 1.1 | 1.0010 (ff) to 1.0035 (ss) | all five | bench channel |
 | ota_gain | at least 66 dB | 40.2 (ss) to 55.6 (ff), not met | all five | bench ota |
 | ota_stability | at least 60 deg | 74.9 at every corner, the floor of the overshoot estimate (no overshoot) | all five | bench ota |
 | cmfb_startup | at most 20 mV | 1.1 (ff_hot) to 24.6 (ss_cold), not met at ss_cold | all five | bench startup |
@@ -48,9 +50,7 @@ current netlist, and the ota and startup figures from the first CI run (those be
 | delay_monotonic | 1 | 1 | all five | bench delay |
 | delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.02 (ff) to 0.19 (tt) | all five | bench delay |
 
-The channel figures come from the channel bench's deck run directly in ngspice at tt and ss_cold, on an earlier
-version of the delay line (16 pre-delay taps, 14 fixed DAC units, trim 9 and base 2). The first step at tap code 0 was
-1.0015 of the next three at both corners (channel_first_step, own row), so no transfer is lost at reset release.
+The first step at tap code 0 is within 0.4% of the next three at every corner, so no transfer is lost at reset release.
 
 The trim search chose these codes:
 
@@ -90,18 +90,21 @@ failed is on the pending list.
 ## Run times
 
 The whole channel runs at reltol 1e-4 with gear, as the block benches do. At reltol 1e-3 it was four to five times
-faster but stopped with 'timestep too small' within a few microseconds at most corners (doc/failures.md). CPU times
+faster but stopped with 'timestep too small' within a few microseconds at most corners. A direct run of the measure
+deck at reltol 1e-4 and tt also stopped, at 25.5 us of its 41 us (doc/failures.md). CPU times
 are ngspice's, taken while eight to ten runs shared the machine's eight cores.
 
 | Run | Simulated | CPU time |
 |---|---|---|
-| channel deck at tt, run directly | 10.5 us | 1897 s |
-| channel deck at ss_cold, run directly | 10.5 us | 2350 s |
+| channel deck at tt, run directly on the previous line variant | 10.5 us | 1897 s |
+| channel deck at ss_cold, run directly on the previous line variant | 10.5 us | 2350 s |
+| channel bench in CI, each corner | 10.5 us | 33 (ss) to 43 (ss_cold) minutes of wall time |
 | delay bench, one corner (38 points) | 38 x 0.3 us | 2430 to 2600 s |
-| measure deck at tt | 41 us | about 7400 s at the channel's rate, so it runs out of its 60 minutes in CI |
+| measure deck at tt, run directly | 41 us | stopped at 25.5 us after 4698 s; about 7500 s at that rate, over its 60 minutes in CI |
 
-The CI plan follows these rates: the channel bench has 90 minutes at each corner and the delay bench 90, so the whole
-`signoff run` takes about an hour and a half on eight cores, well over the 30-minute aim.
+The CI plan follows these rates: the channel bench has 90 minutes at each corner, the delay bench 90 and the measure
+bench 60. The whole `.ci/run` on a clean clone with an empty HOME took 4429 s (74 minutes) of wall time on eight cores,
+well over the 30-minute aim, and ended with SIGNOFF OPEN.
 
 ## Repository
 

@@ -86,12 +86,15 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   transistors. At reltol 1e-3 the same 3 us probe took 91 CPU seconds with a line of this kind, against 436 with the
   old line, but see the next entry.
 
-## Whole channel stopped with 'timestep too small' at reltol 1e-3
+## Whole channel stopped with 'timestep too small'
 
-- Seen in: the measure bench at tt and the channel bench at tt, ss_cold, ff and ff_hot, all run at reltol 1e-3.
-- Cause: not isolated. Most stops fell within 1 ns of a clock edge, and the Icarus shim of d_cosim, which cannot
+- Seen in: the measure bench at tt and the channel bench at tt, ss_cold, ff and ff_hot, all run at reltol 1e-3, and
+  two direct runs of the measure deck at reltol 1e-4 at tt, which stopped at 5.2 us (an earlier line variant) and
+  25.5 us (the current netlist).
+- Cause: not isolated. Most stops fell within 2 ns of a clock edge, and the Icarus shim of d_cosim, which cannot
   abandon a rejected time step, reported time reversals before some of them. Trapezoidal integration stopped too.
-- Fix: the whole channel runs at reltol 1e-4 with gear, as the block benches do.
+- Fix: open. The whole channel runs at reltol 1e-4 with gear, at which all five channel runs of 10.5 us in CI
+  completed, but the 41 us measure run has not. measure_typ is listed in signoff/pending.
 
 ## Delay instants 0.13 ns off at a 100 ps step limit
 
