@@ -27,7 +27,7 @@ xbin d0 in vdda vssa sg13g2_buf_1
 * PRE-DELAY
 * Every inverter is starved on its NMOS side only, so each edge of the strobe sees one
 * starved stage per tap and the strobe keeps its width along the line. The 2u/1u inverter
-* loads its neighbour enough for a 1 ns tap near trim 10, and the 1u/1u starving device
+* loads its neighbour enough for a 1 ns tap near trim 5 at tt, and the 1u/1u starving device
 * mirrors vbn. The pre-delay uses the same taps as the line, so it follows the trim and the
 * corner, and the base stages take up what is left of the 20 ns ahead of s0.
 xppt1a pt1_mid d0 vdda vdda sg13_lv_pmos w=2u l=0.13u

@@ -11,7 +11,7 @@ conversion with the inputs shorted gives Ncal, the raw conversion gives Nraw, an
 1.28 V x (1/Nraw - 1/Ncal). A 10 mV input gives Nraw = 64 against Ncal = 128.
 
 The sampling instant is the falling edge of phi1e, set by a strobe that leaves on the falling clock edge 20 ns ahead of
-s0 and runs through a current-starved delay line. The line has a 16-tap pre-delay, three base stages (1, 2 and 4 taps)
+s0 and runs through a current-starved delay line. The line has a 15-tap pre-delay, three base stages (1, 2 and 4 taps)
 that put code 0 on the s0 edge, and five line stages (1 to 16 taps) selected by the tap code. A stage whose bit is clear
 holds its chain, so only the taps in use switch. trim[3:0] sets the starving current so that a tap is 1 ns at each
 corner.

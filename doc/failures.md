@@ -110,6 +110,20 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Cause: the DAC's 14 fixed units left too little current for the slowest corner.
 - Fix: 17 fixed units. The pre-delay went from 16 to 15 taps at the same time, because bases 4 to 7 were never chosen.
 
+## Pre-delay of slow taps did not follow the line
+
+- Seen in: the delay bench at all five corners, with a pre-delay of eight taps starved through L = 4 um.
+- Cause: the long starving device's current does not scale with the corner as the fine tap's does. Code 0 at base 0
+  read +1.7 ns at ff_hot (trim 7) and -5.1 ns at ss_cold (trim 15), a spread the eight base taps could not cover.
+- Fix: the pre-delay is made of the same taps as the line, 15 of them.
+
+## Delay bench read code 31 at -9 ns
+
+- Seen in: the delay bench at tt, with a 60 ns wait after the supply ramp.
+- Cause: pulses left in the line by power-up were still running out when the s3 edge came, and phi1e fell on one of
+  them.
+- Fix: the wait is 200 ns, and the phi1e edge is taken only after the s3 falling edge.
+
 ## Delay bench found no operating point at ss_cold
 
 - Seen in: the delay bench at ss_cold in the first CI run (trim 8, base 0, code 0).
