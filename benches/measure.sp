@@ -3,6 +3,7 @@ nowtap measure: start, calibration and raw conversions at +10 mV on the whole ch
 .include ../spice/bias.spice
 .include ../spice/integrator.spice
 .include ../spice/comparator.spice
+.include ../spice/delay_dac.spice
 .include ../spice/delay_line.spice
 .include ../spice/phasegen.spice
 .include ../spice/nowtap_analog.spice

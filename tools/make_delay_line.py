@@ -12,17 +12,8 @@ w = out.append
 w(f"* Written by tools/make_delay_line.py {PRE_TAPS}: edit the generator, not this file")
 w(".subckt delay_line vdda vssa in base0 base1 base2 sel0 sel1 sel2 sel3 sel4 trim0 trim1 trim2 trim3 idl out")
 w("")
-w("* BIAS AND TRIM DAC")
-w("* The idl diode runs 10 uA as 24 units, so one unit is 0.42 uA; the DAC output is 17 + trim units.")
-w("* With 14 fixed units ss_cold needed trim 15 and still ran 2.5% slow.")
-w("xmref idl idl vdda vdda sg13_lv_pmos w=1u l=2u m=24 ; reference diode")
-w("xmfix vbn idl vdda vdda sg13_lv_pmos w=1u l=2u m=17 ; fixed 17 units")
-for bit in range(4):
-    units = 1 << bit
-    w(f"xitrim{bit} trim{bit}_b trim{bit} vdda vssa sg13g2_inv_1")
-    w(f"xmsw{bit} src{bit} trim{bit}_b vdda vdda sg13_lv_pmos w=1u l=0.13u ; trim switch")
-    w(f"xmbit{bit} vbn idl src{bit} vdda sg13_lv_pmos w=1u l=2u m={units} ; {units} unit{'s' if units > 1 else ''}")
-w("xmdiode vbn vbn vssa vssa sg13_lv_nmos w=1u l=1u m=2 ; cell current is half the DAC current")
+w("* BIAS")
+w("xdac vdda vssa idl trim0 trim1 trim2 trim3 vbn delay_dac")
 w("cvbn vbn vssa 30f ; estimated wire load")
 w("")
 
