@@ -1,4 +1,5 @@
 CONFIG := signoff/nowtap.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/nowtap_ctrl.vvp
 RTL := rtl/nowtap_ctrl.sv benches/cosim/nowtap_ctrl_cosim.sv
 
@@ -17,16 +18,21 @@ typ: rtl
 	signoff sim $(CONFIG) channel --corner tt
 
 corners: rtl
-	signoff sim $(CONFIG) channel ota startup delay
+	signoff sim $(CONFIG) channel ota startup threshold delay
 
 unit:
 	python3 -m pytest -q tests
 
+# Every configuration, the whole channel first because its measure bench is the longest run
 signoff: rtl
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: rtl unit signoff
 
-mc read wave:
-	@echo "make $@: the Python model and the mismatch benches are not built yet (signoff/pending)"; exit 1
+# Reading in mV from a code pair, for example make read RAW=64 CAL=128
+read:
+	python3 -m model.read $(RAW) $(CAL)
+
+mc wave:
+	@echo "make $@: the mismatch and aggressor benches are not built yet (signoff/pending)"; exit 1

@@ -41,6 +41,7 @@ module nowtap_ctrl #(
   logic [1:0]            reset_count;
   logic [CODE_BITS-1:0]  count;
   logic [CODE_BITS-1:0]  ncal;
+  logic                  ncal_valid;
   logic                  reset_due;     // int_reset at the next s3 edge
   logic [FRAME_BITS-1:0] shifter;
   logic [4:0]            shift_count;
@@ -91,6 +92,7 @@ module nowtap_ctrl #(
       sel         <= '0;
       count       <= '0;
       ncal        <= '0;
+      ncal_valid  <= 1'b0;
       frame       <= 1'b0;
       dout        <= 1'b0;
       shifter     <= '0;
@@ -144,11 +146,13 @@ module nowtap_ctrl #(
               reset_due   <= 1'b1;
               reset_count <= '0;
               if (cal) begin
-                ncal  <= count;
-                cal   <= 1'b0;
+                ncal       <= count;
+                ncal_valid <= 1'b1;
+                cal        <= 1'b0;
                 state <= RESET;
               end else begin
-                shifter     <= {ncal, count};
+                // With no calibration stored, Ncal goes out as 1023, the one code that no reading accepts.
+                shifter     <= {ncal_valid ? ncal : CODE_MAX, count};
                 shift_count <= '0;
                 state       <= SHIFT;
               end
