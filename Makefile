@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/nowtap_ctrl.vvp
 RTL := rtl/nowtap_ctrl.sv benches/cosim/nowtap_ctrl_cosim.sv
 
-.PHONY: all rtl typ corners test unit signoff mc read wave
+.PHONY: all rtl typ corners crossings test unit signoff mc read wave
 
 all: rtl
 
@@ -20,6 +20,11 @@ typ: rtl
 corners: rtl
 	signoff sim $(CONFIG) channel ota startup threshold delay
 
+# Block benches where passives and transistors sit at opposite extremes, recorded outside CI
+CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+crossings:
+	for corner in $(CROSSINGS); do signoff sim benches/crossings.toml ota startup threshold --corner $$corner || exit 1; done
+
 unit:
 	python3 -m pytest -q tests
 
@@ -34,5 +39,10 @@ test: rtl unit signoff
 read:
 	python3 -m model.read $(RAW) $(CAL)
 
-mc wave:
-	@echo "make $@: the mismatch and aggressor benches are not built yet (signoff/pending)"; exit 1
+# Mismatch of the integrator step, start value and comparator threshold into the model, for example make mc SEEDS=20
+SEEDS ?= 20
+mc:
+	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS)
+
+wave:
+	@echo "make $@: the aggressor testbench and the reconstruction are not built yet (signoff/pending)"; exit 1

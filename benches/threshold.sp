@@ -53,7 +53,7 @@ cq q_o 0 5f
 .csparam tstart={tstart}
 .csparam tcyc={tcyc}
 .csparam ncycles={ncycles}
-.tran 0.1n {tstart+ncycles*tcyc+20n}
+.tran 1n {tstart+ncycles*tcyc+20n}
 
 .control
 save v(q_o) v(inp) v(inn) v(refp) v(refn) v(vddd)

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -60,3 +60,21 @@ class Channel:
         if not len(above):
             return CODE_MAX, True
         return int(above[0]), False
+
+
+# QUANTIZATION PHASE
+# Where the threshold falls between two steps depends on the start value to within a step, which reset and
+# sampling noise set anew in every conversion. A reading is taken at its worst over that phase, for the
+# calibration and the raw conversion independently.
+
+def worst_reading_error(raw, calibration, vin, phases=8):
+    """Largest |reading - vin| over start values spread across one step, and the codes that gave it."""
+    shares = np.arange(phases) / phases
+    raw_codes = [replace(raw, start_volts=raw.start_volts + share * raw.step_volts(vin)).count(vin)
+                 for share in shares]
+    cal_codes = [replace(calibration, start_volts=calibration.start_volts + share * calibration.step_volts(0.0))
+                 .count(0.0) for share in shares]
+    if any(overflow for _, overflow in raw_codes + cal_codes):
+        raise CodeError("a conversion overflowed, so no reading exists")
+    errors = [(abs(reading_volts(nraw, ncal) - vin), nraw, ncal) for nraw, _ in raw_codes for ncal, _ in cal_codes]
+    return max(errors)

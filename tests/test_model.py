@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.conversion import CODE_MAX, Channel, CodeError, reading_volts  # noqa: E402
+from model.conversion import CODE_MAX, Channel, CodeError, reading_volts, worst_reading_error  # noqa: E402
 
 
 # READING
@@ -95,3 +95,28 @@ def test_calibration_cancels_the_offset_to_first_order():
     ncal, _ = channel.count(0.0)
     nraw, _ = channel.count(0.010)
     assert abs(reading_volts(nraw, ncal) - 0.010) < 1e-3
+
+
+# QUANTIZATION PHASE
+
+def test_the_worst_reading_spans_one_code():
+    off_grid = Channel(threshold_volts=0.4015)
+    error, nraw, ncal = worst_reading_error(off_grid, off_grid, 0.0)
+    assert error == pytest.approx(1.28 * (1 / 128 - 1 / 129))
+    assert abs(nraw - ncal) == 1
+
+
+def test_a_threshold_on_a_step_boundary_gives_one_code():
+    assert worst_reading_error(Channel(), Channel(), 0.0) == (0.0, 128, 128)
+
+
+def test_the_worst_reading_follows_an_uncancelled_error():
+    clean, _, _ = worst_reading_error(Channel(), Channel(), 0.010)
+    scaled, _, _ = worst_reading_error(Channel(cs_over_cf=0.9 * 5 / 16), Channel(), 0.010)
+    assert clean < 0.5e-3
+    assert scaled > 1e-3
+
+
+def test_an_overflowing_conversion_gives_no_reading():
+    with pytest.raises(CodeError):
+        worst_reading_error(Channel(), Channel(), -0.020)
