@@ -18,12 +18,12 @@ typ: rtl
 	signoff sim $(CONFIG) channel --corner tt
 
 corners: rtl
-	signoff sim $(CONFIG) channel ota startup threshold delay
+	signoff sim $(CONFIG) channel ota startup hold threshold delay
 
 # Block benches where passives and transistors sit at opposite extremes, recorded outside CI
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 crossings:
-	for corner in $(CROSSINGS); do signoff sim benches/crossings.toml ota startup threshold --corner $$corner || exit 1; done
+	for corner in $(CROSSINGS); do signoff sim benches/crossings.toml ota startup hold threshold --corner $$corner || exit 1; done
 
 unit:
 	python3 -m pytest -q tests
