@@ -71,8 +71,6 @@ INTEGRATOR_DECK = """nowtap mc: integrator steps and start values in calibration
 .include {stdcells}
 .include {netlist}
 
-.param tedge=150p tbase=2n
-
 * SUPPLIES AND BIAS
 vsup vdda_s 0 pwl(0 0 50n {{vdd}})
 rsup vdda_s vdda 0.5
@@ -92,33 +90,12 @@ vrefn refn_s 0 pwl(0 0 50n {{0.46*vdd-0.2}})
 rrefn refn_s refn 50
 vcal cal_s 0 {cal}
 
-* PHASES
-* As phasegen makes them at tap code 0: track from s3 + 20 ns, phi1e falls at s0 + tbase, phi1 0.5 ns later,
-* phi2 1 ns after that until s2 + 20 ns, ck_eval to s3 + 20 ns, ck_cmp from s3.
-vp1e p1e_s 0 pulse(0 {{vdd}} 140n {{tedge}} {{tedge}} {{20n+tbase}} 160n)
-vp1eb p1eb_s 0 pulse({{vdd}} 0 140n {{tedge}} {{tedge}} {{20n+tbase}} 160n)
-vp1 p1_s 0 pulse(0 {{vdd}} 140n {{tedge}} {{tedge}} {{20.5n+tbase}} 160n)
-vp1b p1b_s 0 pulse({{vdd}} 0 140n {{tedge}} {{tedge}} {{20.5n+tbase}} 160n)
-vp2 p2_s 0 pulse(0 {{vdd}} {{161.5n+tbase}} {{tedge}} {{tedge}} {{98.5n-tbase}} 160n)
-vp2b p2b_s 0 pulse({{vdd}} 0 {{161.5n+tbase}} {{tedge}} {{tedge}} {{98.5n-tbase}} 160n)
-vev ev_s 0 pulse(0 {{vdd}} 100.5n {{tedge}} {{tedge}} 39n 160n)
-vref ref_s 0 pulse({{vdd}} 0 100n {{tedge}} {{tedge}} 40n 160n)
-vcmp cmp_s 0 pulse(0 {{vdd}} 120n {{tedge}} {{tedge}} 19.8n 160n)
+* PHASES AND RESET
+.include {phases}
 vrst rst_s 0 {reset}
-xb1 phi1e p1e_s vddd 0 sg13g2_buf_2
-xb2 phi1e_b p1eb_s vddd 0 sg13g2_buf_2
-xb3 phi1 p1_s vddd 0 sg13g2_buf_2
-xb4 phi1_b p1b_s vddd 0 sg13g2_buf_2
-xb5 phi2 p2_s vddd 0 sg13g2_buf_2
-xb6 phi2_b p2b_s vddd 0 sg13g2_buf_2
-xb7 ck_eval ev_s vddd 0 sg13g2_buf_2
-xb8 ck_eval_b ck_eval vddd 0 sg13g2_inv_2
-xb9 ck_ref ref_s vddd 0 sg13g2_buf_2
-xb10 ck_ref_b ck_ref vddd 0 sg13g2_inv_2
-xb11 ck_cmp cmp_s vddd 0 sg13g2_buf_2
-xb12 int_reset rst_s vddd 0 sg13g2_buf_2
-xb13 int_reset_b int_reset vddd 0 sg13g2_inv_2
-xb14 cal cal_s vddd 0 sg13g2_buf_1
+xbrst int_reset rst_s vddd 0 sg13g2_buf_2
+xbrstb int_reset_b int_reset vddd 0 sg13g2_inv_2
+xbcal cal cal_s vddd 0 sg13g2_buf_1
 
 * INTEGRATOR AND ITS COMPARATOR
 xint vdda 0 tap tapref cal int_reset int_reset_b phi1e phi1e_b phi1 phi1_b phi2 phi2_b refp refn vcmi vcmo
@@ -140,6 +117,7 @@ def integrator_deck(header, netlist):
     test_on = s0(release_cycle(1) + TRANSFERS + 1)
     return INTEGRATOR_DECK.format(
         header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS), stop=stop_time(),
+        phases=ROOT / "benches/phases.spice",
         reset=reset_source(), cal=pwl_steps(["{vdd}", "0"], [cal_off]),
         tap=pwl_steps(["0", str(TEST_VOLTS)], [test_on]))
 
