@@ -3,8 +3,8 @@ nowtap threshold: comparator decision threshold from a slow ramp of its input ac
 .include ../spice/bias.spice
 .include ../spice/comparator.spice
 
-.param tcyc=160n tedge=150p tstart=320n ncycles=40
-.param vstep=0.25m vlow=-5m
+.param tcyc=160n tedge=150p tstart=320n ncycles=64
+.param vstep=0.25m vlow=-8m
 
 * SUPPLIES
 vsup vdda_s 0 pwl(0 0 50n {vdd})
