@@ -76,9 +76,18 @@ The tests, as CI runs them (`.ci/run` installs the Python packages and then call
 
     make test
 
-`make test` builds the controller for d_cosim from source, runs the pytest tests of the bench measurements, then
-`signoff run signoff/nowtap.toml` whole, and prints signoff/pending. `make corners` runs the channel and block benches
-at every corner without signing off.
+`make test` builds the controller for d_cosim from source, runs the pytest tests of the bench measurements and the
+model, then `signoff run` whole on each configuration in signoff/ (signoff/nowtap.toml for the channel, then
+signoff/nowtap_core.toml for the integrator core), and prints signoff/pending.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make corners` | the channel and block benches at every corner, without signing off |
+| `make read RAW=64 CAL=128` | the reading in mV from a code pair; a garbled, zero or overflow code (1023) gives no reading |
+| `make mc SEEDS=20` | the mismatch bench at typical with fixed seeds |
+| `make crossings` | the ota, startup, hold and threshold benches with passives and transistors at opposite extremes, at 1.08 V and both ends of the temperature range (benches/crossings.toml) |
 
 ## Sign-off
 
@@ -112,9 +121,10 @@ well over the 30-minute aim, and ended with SIGNOFF OPEN.
 |---|---|
 | spice/ | one block a file, and nowtap_analog, the analog top level |
 | rtl/ | nowtap_ctrl.sv, the controller |
-| benches/ | ngspice decks and command benches, the d_cosim wrapper |
-| signoff/ | the configuration, the locked rows and the pending list |
-| tests/ | pytest tests of the bench measurements |
+| benches/ | ngspice decks and command benches, the d_cosim wrapper, the crossing corners |
+| model/ | the conversion equations of integrate-to-threshold and the code reader |
+| signoff/ | the two configurations, their locked rows and the pending list |
+| tests/ | pytest tests of the bench measurements and the model, and the planted faults (tests/faults/) |
 | tools/ | the generator of the delay line netlist |
 | doc/ | design review table and design failures |
 
