@@ -134,3 +134,12 @@ binary-stage delay line that replaced the tapped line after the first CI run.
      - minor
      - The pre-delay went from 16 to 15 taps.
      - delay bench (base_code) at every corner
+   * - D5
+     - The 15 pre-delay taps and the base taps switched on both strobe edges in every cycle, the largest single cost of
+       a whole-channel run, and the delay bench spent about 2500 CPU s a corner on 38 separate runs.
+     - serious
+     - The pre-delay is three coarse taps, each the fine tap with inverters 5.5 times wider and the same starving
+       device. The held input of each stage's NAND gates drives the upper NMOS, so the stack node is not left near
+       vdda. The delay bench measures many strobes per transient, biased by the bias block and loading phasegen with
+       the front end, and its search result is kept in benches/trim_codes.csv.
+     - delay bench at every corner (delay_* rows, delay_table) and its cost check (DELAY_TRIM_COST)

@@ -1,4 +1,4 @@
-* Written by tools/make_delay_line.py 15: edit the generator, not this file
+* Written by tools/make_delay_line.py: edit the generator, not this file
 .subckt delay_line vdda vssa in base0 base1 base2 sel0 sel1 sel2 sel3 sel4 trim0 trim1 trim2 trim3 idl out
 
 * BIAS
@@ -11,107 +11,39 @@ xbin d0 in vdda vssa sg13g2_buf_1
 * PRE-DELAY
 * Every inverter is starved on its NMOS side only, so each edge of the strobe sees one
 * starved stage per tap and the strobe keeps its width along the line. The 2u/1u inverter
-* loads its neighbour enough for a 1 ns tap near trim 5 at tt, and the 1u/1u starving device
-* mirrors vbn. The pre-delay uses the same taps as the line, so it follows the trim and the
-* corner, and the base stages take up what is left of the 20 ns ahead of s0.
-xppt1a pt1_mid d0 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt1a pt1_mid d0 spt1a vssa sg13_lv_nmos w=1u l=0.13u
+* loads its neighbour enough for a 1 ns tap near trim 6 at tt, and the 1u/1u starving device
+* mirrors vbn. A coarse tap is the same tap with every inverter wider and the same starving
+* device, so it follows the trim and the corner as the line does, and it switches once where
+* four or five fine taps would switch four or five times. The base stages take up what is
+* left of the 20 ns ahead of s0.
+xppt1a pt1_mid d0 vdda vdda sg13_lv_pmos w=11.0u l=0.13u
+xnpt1a pt1_mid d0 spt1a vssa sg13_lv_nmos w=5.5u l=0.13u
 xspt1a spt1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt1b pt1 pt1_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt1b pt1 pt1_mid spt1b vssa sg13_lv_nmos w=1u l=0.13u
+xppt1b pt1 pt1_mid vdda vdda sg13_lv_pmos w=11.0u l=0.13u
+xnpt1b pt1 pt1_mid spt1b vssa sg13_lv_nmos w=5.5u l=0.13u
 xspt1b spt1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt2a pt2_mid pt1 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt2a pt2_mid pt1 spt2a vssa sg13_lv_nmos w=1u l=0.13u
+xppt2a pt2_mid pt1 vdda vdda sg13_lv_pmos w=11.0u l=0.13u
+xnpt2a pt2_mid pt1 spt2a vssa sg13_lv_nmos w=5.5u l=0.13u
 xspt2a spt2a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt2b pt2 pt2_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt2b pt2 pt2_mid spt2b vssa sg13_lv_nmos w=1u l=0.13u
+xppt2b pt2 pt2_mid vdda vdda sg13_lv_pmos w=11.0u l=0.13u
+xnpt2b pt2 pt2_mid spt2b vssa sg13_lv_nmos w=5.5u l=0.13u
 xspt2b spt2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt3a pt3_mid pt2 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt3a pt3_mid pt2 spt3a vssa sg13_lv_nmos w=1u l=0.13u
+xppt3a pt3_mid pt2 vdda vdda sg13_lv_pmos w=11.0u l=0.13u
+xnpt3a pt3_mid pt2 spt3a vssa sg13_lv_nmos w=5.5u l=0.13u
 xspt3a spt3a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt3b pt3 pt3_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt3b pt3 pt3_mid spt3b vssa sg13_lv_nmos w=1u l=0.13u
+xppt3b pt3 pt3_mid vdda vdda sg13_lv_pmos w=11.0u l=0.13u
+xnpt3b pt3 pt3_mid spt3b vssa sg13_lv_nmos w=5.5u l=0.13u
 xspt3b spt3b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt4a pt4_mid pt3 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt4a pt4_mid pt3 spt4a vssa sg13_lv_nmos w=1u l=0.13u
-xspt4a spt4a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt4b pt4 pt4_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt4b pt4 pt4_mid spt4b vssa sg13_lv_nmos w=1u l=0.13u
-xspt4b spt4b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt5a pt5_mid pt4 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt5a pt5_mid pt4 spt5a vssa sg13_lv_nmos w=1u l=0.13u
-xspt5a spt5a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt5b pt5 pt5_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt5b pt5 pt5_mid spt5b vssa sg13_lv_nmos w=1u l=0.13u
-xspt5b spt5b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt6a pt6_mid pt5 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt6a pt6_mid pt5 spt6a vssa sg13_lv_nmos w=1u l=0.13u
-xspt6a spt6a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt6b pt6 pt6_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt6b pt6 pt6_mid spt6b vssa sg13_lv_nmos w=1u l=0.13u
-xspt6b spt6b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt7a pt7_mid pt6 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt7a pt7_mid pt6 spt7a vssa sg13_lv_nmos w=1u l=0.13u
-xspt7a spt7a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt7b pt7 pt7_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt7b pt7 pt7_mid spt7b vssa sg13_lv_nmos w=1u l=0.13u
-xspt7b spt7b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt8a pt8_mid pt7 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt8a pt8_mid pt7 spt8a vssa sg13_lv_nmos w=1u l=0.13u
-xspt8a spt8a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt8b pt8 pt8_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt8b pt8 pt8_mid spt8b vssa sg13_lv_nmos w=1u l=0.13u
-xspt8b spt8b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt9a pt9_mid pt8 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt9a pt9_mid pt8 spt9a vssa sg13_lv_nmos w=1u l=0.13u
-xspt9a spt9a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt9b pt9 pt9_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt9b pt9 pt9_mid spt9b vssa sg13_lv_nmos w=1u l=0.13u
-xspt9b spt9b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt10a pt10_mid pt9 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt10a pt10_mid pt9 spt10a vssa sg13_lv_nmos w=1u l=0.13u
-xspt10a spt10a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt10b pt10 pt10_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt10b pt10 pt10_mid spt10b vssa sg13_lv_nmos w=1u l=0.13u
-xspt10b spt10b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt11a pt11_mid pt10 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt11a pt11_mid pt10 spt11a vssa sg13_lv_nmos w=1u l=0.13u
-xspt11a spt11a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt11b pt11 pt11_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt11b pt11 pt11_mid spt11b vssa sg13_lv_nmos w=1u l=0.13u
-xspt11b spt11b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt12a pt12_mid pt11 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt12a pt12_mid pt11 spt12a vssa sg13_lv_nmos w=1u l=0.13u
-xspt12a spt12a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt12b pt12 pt12_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt12b pt12 pt12_mid spt12b vssa sg13_lv_nmos w=1u l=0.13u
-xspt12b spt12b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt13a pt13_mid pt12 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt13a pt13_mid pt12 spt13a vssa sg13_lv_nmos w=1u l=0.13u
-xspt13a spt13a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt13b pt13 pt13_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt13b pt13 pt13_mid spt13b vssa sg13_lv_nmos w=1u l=0.13u
-xspt13b spt13b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt14a pt14_mid pt13 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt14a pt14_mid pt13 spt14a vssa sg13_lv_nmos w=1u l=0.13u
-xspt14a spt14a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt14b pt14 pt14_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt14b pt14 pt14_mid spt14b vssa sg13_lv_nmos w=1u l=0.13u
-xspt14b spt14b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt15a pt15_mid pt14 vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt15a pt15_mid pt14 spt15a vssa sg13_lv_nmos w=1u l=0.13u
-xspt15a spt15a vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xppt15b pt15 pt15_mid vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnpt15b pt15 pt15_mid spt15b vssa sg13_lv_nmos w=1u l=0.13u
-xspt15b spt15b vbn vssa vssa sg13_lv_nmos w=1u l=1u
+xlpn vssa pt3 vssa vssa sg13_lv_nmos w=5.5u l=0.13u ; gate load of a next coarse tap
+xlpp vdda pt3 vdda vdda sg13_lv_pmos w=11.0u l=0.13u
 
 * BASE STAGES
 * Stage k adds 2^k taps when its bit is set. The strobe takes one of two NAND paths that
 * differ only by the chain, so the gate delay is common to both settings of the bit. The
 * unused path is held, so its chain stays quiet and draws no switching current.
 xib0 base0_b base0 vdda vssa sg13g2_inv_1
-xgb0d b0_d pt15 base0 vdda vssa sg13g2_nand2_1
-xgb0p b0_p pt15 base0_b vdda vssa sg13g2_nand2_1
+xgb0d b0_d base0 pt3 vdda vssa sg13g2_nand2_1
+xgb0p b0_p base0_b pt3 vdda vssa sg13g2_nand2_1
 xpb0t1a b0t1_mid b0_d vdda vdda sg13_lv_pmos w=2u l=0.13u
 xnb0t1a b0t1_mid b0_d sb0t1a vssa sg13_lv_nmos w=1u l=0.13u
 xsb0t1a sb0t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
@@ -121,8 +53,8 @@ xsb0t1b sb0t1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
 xgb0o bo0 b0t1 b0_p vdda vssa sg13g2_nand2_1
 cb0 bo0 vssa 3f ; estimated wire load
 xib1 base1_b base1 vdda vssa sg13g2_inv_1
-xgb1d b1_d bo0 base1 vdda vssa sg13g2_nand2_1
-xgb1p b1_p bo0 base1_b vdda vssa sg13g2_nand2_1
+xgb1d b1_d base1 bo0 vdda vssa sg13g2_nand2_1
+xgb1p b1_p base1_b bo0 vdda vssa sg13g2_nand2_1
 xpb1t1a b1t1_mid b1_d vdda vdda sg13_lv_pmos w=2u l=0.13u
 xnb1t1a b1t1_mid b1_d sb1t1a vssa sg13_lv_nmos w=1u l=0.13u
 xsb1t1a sb1t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
@@ -138,8 +70,8 @@ xsb1t2b sb1t2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
 xgb1o bo1 b1t2 b1_p vdda vssa sg13g2_nand2_1
 cb1 bo1 vssa 3f ; estimated wire load
 xib2 base2_b base2 vdda vssa sg13g2_inv_1
-xgb2d b2_d bo1 base2 vdda vssa sg13g2_nand2_1
-xgb2p b2_p bo1 base2_b vdda vssa sg13g2_nand2_1
+xgb2d b2_d base2 bo1 vdda vssa sg13g2_nand2_1
+xgb2p b2_p base2_b bo1 vdda vssa sg13g2_nand2_1
 xpb2t1a b2t1_mid b2_d vdda vdda sg13_lv_pmos w=2u l=0.13u
 xnb2t1a b2t1_mid b2_d sb2t1a vssa sg13_lv_nmos w=1u l=0.13u
 xsb2t1a sb2t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
@@ -170,8 +102,8 @@ cb2 bo2 vssa 3f ; estimated wire load
 * LINE STAGES
 * Every code passes the same eight stages, so the gate delay is common to all codes.
 xil0 sel0_b sel0 vdda vssa sg13g2_inv_1
-xgl0d l0_d bo2 sel0 vdda vssa sg13g2_nand2_1
-xgl0p l0_p bo2 sel0_b vdda vssa sg13g2_nand2_1
+xgl0d l0_d sel0 bo2 vdda vssa sg13g2_nand2_1
+xgl0p l0_p sel0_b bo2 vdda vssa sg13g2_nand2_1
 xpl0t1a l0t1_mid l0_d vdda vdda sg13_lv_pmos w=2u l=0.13u
 xnl0t1a l0t1_mid l0_d sl0t1a vssa sg13_lv_nmos w=1u l=0.13u
 xsl0t1a sl0t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
@@ -181,8 +113,8 @@ xsl0t1b sl0t1b vbn vssa vssa sg13_lv_nmos w=1u l=1u
 xgl0o lo0 l0t1 l0_p vdda vssa sg13g2_nand2_1
 cl0 lo0 vssa 3f ; estimated wire load
 xil1 sel1_b sel1 vdda vssa sg13g2_inv_1
-xgl1d l1_d lo0 sel1 vdda vssa sg13g2_nand2_1
-xgl1p l1_p lo0 sel1_b vdda vssa sg13g2_nand2_1
+xgl1d l1_d sel1 lo0 vdda vssa sg13g2_nand2_1
+xgl1p l1_p sel1_b lo0 vdda vssa sg13g2_nand2_1
 xpl1t1a l1t1_mid l1_d vdda vdda sg13_lv_pmos w=2u l=0.13u
 xnl1t1a l1t1_mid l1_d sl1t1a vssa sg13_lv_nmos w=1u l=0.13u
 xsl1t1a sl1t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
@@ -198,8 +130,8 @@ xsl1t2b sl1t2b vbn vssa vssa sg13_lv_nmos w=1u l=1u
 xgl1o lo1 l1t2 l1_p vdda vssa sg13g2_nand2_1
 cl1 lo1 vssa 3f ; estimated wire load
 xil2 sel2_b sel2 vdda vssa sg13g2_inv_1
-xgl2d l2_d lo1 sel2 vdda vssa sg13g2_nand2_1
-xgl2p l2_p lo1 sel2_b vdda vssa sg13g2_nand2_1
+xgl2d l2_d sel2 lo1 vdda vssa sg13g2_nand2_1
+xgl2p l2_p sel2_b lo1 vdda vssa sg13g2_nand2_1
 xpl2t1a l2t1_mid l2_d vdda vdda sg13_lv_pmos w=2u l=0.13u
 xnl2t1a l2t1_mid l2_d sl2t1a vssa sg13_lv_nmos w=1u l=0.13u
 xsl2t1a sl2t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
@@ -227,8 +159,8 @@ xsl2t4b sl2t4b vbn vssa vssa sg13_lv_nmos w=1u l=1u
 xgl2o lo2 l2t4 l2_p vdda vssa sg13g2_nand2_1
 cl2 lo2 vssa 3f ; estimated wire load
 xil3 sel3_b sel3 vdda vssa sg13g2_inv_1
-xgl3d l3_d lo2 sel3 vdda vssa sg13g2_nand2_1
-xgl3p l3_p lo2 sel3_b vdda vssa sg13g2_nand2_1
+xgl3d l3_d sel3 lo2 vdda vssa sg13g2_nand2_1
+xgl3p l3_p sel3_b lo2 vdda vssa sg13g2_nand2_1
 xpl3t1a l3t1_mid l3_d vdda vdda sg13_lv_pmos w=2u l=0.13u
 xnl3t1a l3t1_mid l3_d sl3t1a vssa sg13_lv_nmos w=1u l=0.13u
 xsl3t1a sl3t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u
@@ -280,8 +212,8 @@ xsl3t8b sl3t8b vbn vssa vssa sg13_lv_nmos w=1u l=1u
 xgl3o lo3 l3t8 l3_p vdda vssa sg13g2_nand2_1
 cl3 lo3 vssa 3f ; estimated wire load
 xil4 sel4_b sel4 vdda vssa sg13g2_inv_1
-xgl4d l4_d lo3 sel4 vdda vssa sg13g2_nand2_1
-xgl4p l4_p lo3 sel4_b vdda vssa sg13g2_nand2_1
+xgl4d l4_d sel4 lo3 vdda vssa sg13g2_nand2_1
+xgl4p l4_p sel4_b lo3 vdda vssa sg13g2_nand2_1
 xpl4t1a l4t1_mid l4_d vdda vdda sg13_lv_pmos w=2u l=0.13u
 xnl4t1a l4t1_mid l4_d sl4t1a vssa sg13_lv_nmos w=1u l=0.13u
 xsl4t1a sl4t1a vbn vssa vssa sg13_lv_nmos w=1u l=1u

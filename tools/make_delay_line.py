@@ -2,14 +2,15 @@
 """Writes spice/delay_line.spice (the tap chains are too long to keep by hand)."""
 import sys
 
-PRE_TAPS = int(sys.argv[1]) if len(sys.argv) > 1 else 15
+PRE_TAPS = 3       # coarse taps
+PRE_SCALE = 5.5    # coarse inverter width over the fine one
 BASE_BITS = 3
 LINE_BITS = 5
 
 out = []
 w = out.append
 
-w(f"* Written by tools/make_delay_line.py {PRE_TAPS}: edit the generator, not this file")
+w("* Written by tools/make_delay_line.py: edit the generator, not this file")
 w(".subckt delay_line vdda vssa in base0 base1 base2 sel0 sel1 sel2 sel3 sel4 trim0 trim1 trim2 trim3 idl out")
 w("")
 w("* BIAS")
@@ -18,29 +19,31 @@ w("cvbn vbn vssa 30f ; estimated wire load")
 w("")
 
 
-def cell(name, node_in, node_out):
-    w(f"xp{name} {node_out} {node_in} vdda vdda sg13_lv_pmos w=2u l=0.13u")
-    w(f"xn{name} {node_out} {node_in} s{name} vssa sg13_lv_nmos w=1u l=0.13u")
+def cell(name, node_in, node_out, scale=1):
+    w(f"xp{name} {node_out} {node_in} vdda vdda sg13_lv_pmos w={2 * scale}u l=0.13u")
+    w(f"xn{name} {node_out} {node_in} s{name} vssa sg13_lv_nmos w={scale}u l=0.13u")
     w(f"xs{name} s{name} vbn vssa vssa sg13_lv_nmos w=1u l=1u")
 
 
-def tap(name, node_in, node_out):
-    cell(f"{name}a", node_in, f"{name}_mid")
-    cell(f"{name}b", f"{name}_mid", node_out)
+def tap(name, node_in, node_out, scale=1):
+    cell(f"{name}a", node_in, f"{name}_mid", scale)
+    cell(f"{name}b", f"{name}_mid", node_out, scale)
 
 
-def chain(name, node_in, taps):
+def chain(name, node_in, taps, scale=1):
     node = node_in
     for t in range(1, taps + 1):
-        tap(f"{name}t{t}", node, f"{name}t{t}")
+        tap(f"{name}t{t}", node, f"{name}t{t}", scale)
         node = f"{name}t{t}"
     return node
 
 
 def stage(name, node_in, bit, taps, node_out):
+    # The held input goes to the NAND's upper NMOS, so the stack node between the two NMOS
+    # is discharged by the strobe and never left floating near vdda.
     w(f"xi{name} {bit}_b {bit} vdda vssa sg13g2_inv_1")
-    w(f"xg{name}d {name}_d {node_in} {bit} vdda vssa sg13g2_nand2_1")
-    w(f"xg{name}p {name}_p {node_in} {bit}_b vdda vssa sg13g2_nand2_1")
+    w(f"xg{name}d {name}_d {bit} {node_in} vdda vssa sg13g2_nand2_1")
+    w(f"xg{name}p {name}_p {bit}_b {node_in} vdda vssa sg13g2_nand2_1")
     end = chain(name, f"{name}_d", taps)
     w(f"xg{name}o {node_out} {end} {name}_p vdda vssa sg13g2_nand2_1")
     w(f"c{name} {node_out} vssa 3f ; estimated wire load")
@@ -52,10 +55,14 @@ w("")
 w("* PRE-DELAY")
 w("* Every inverter is starved on its NMOS side only, so each edge of the strobe sees one")
 w("* starved stage per tap and the strobe keeps its width along the line. The 2u/1u inverter")
-w("* loads its neighbour enough for a 1 ns tap near trim 5 at tt, and the 1u/1u starving device")
-w("* mirrors vbn. The pre-delay uses the same taps as the line, so it follows the trim and the")
-w("* corner, and the base stages take up what is left of the 20 ns ahead of s0.")
-node = chain("p", "d0", PRE_TAPS)
+w("* loads its neighbour enough for a 1 ns tap near trim 6 at tt, and the 1u/1u starving device")
+w("* mirrors vbn. A coarse tap is the same tap with every inverter wider and the same starving")
+w("* device, so it follows the trim and the corner as the line does, and it switches once where")
+w("* four or five fine taps would switch four or five times. The base stages take up what is")
+w("* left of the 20 ns ahead of s0.")
+node = chain("p", "d0", PRE_TAPS, PRE_SCALE)
+w(f"xlpn vssa {node} vssa vssa sg13_lv_nmos w={PRE_SCALE}u l=0.13u ; gate load of a next coarse tap")
+w(f"xlpp vdda {node} vdda vdda sg13_lv_pmos w={2 * PRE_SCALE}u l=0.13u")
 w("")
 
 w("* BASE STAGES")
@@ -75,4 +82,4 @@ for bit in range(LINE_BITS):
     node = name
 w(".ends delay_line")
 
-open(sys.argv[2] if len(sys.argv) > 2 else "spice/delay_line.spice", "w").write("\n".join(out) + "\n")
+open(sys.argv[1] if len(sys.argv) > 1 else "spice/delay_line.spice", "w").write("\n".join(out) + "\n")

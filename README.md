@@ -11,10 +11,11 @@ conversion with the inputs shorted gives Ncal, the raw conversion gives Nraw, an
 1.28 V x (1/Nraw - 1/Ncal). A 10 mV input gives Nraw = 64 against Ncal = 128.
 
 The sampling instant is the falling edge of phi1e, set by a strobe that leaves on the falling clock edge 20 ns ahead of
-s0 and runs through a current-starved delay line. The line has a 15-tap pre-delay, three base stages (1, 2 and 4 taps)
-that put code 0 on the s0 edge, and five line stages (1 to 16 taps) selected by the tap code. A stage whose bit is clear
-holds its chain, so only the taps in use switch. trim[3:0] sets the starving current so that a tap is 1 ns at each
-corner.
+s0 and runs through a current-starved delay line. The line has a pre-delay of three coarse taps (each the fine tap
+with inverters 5.5 times wider), three base stages (1, 2 and 4 taps) that put code 0 on the s0 edge, and five line
+stages (1 to 16 taps) selected by the tap code. A stage whose bit is clear holds its chain, so only the taps in use
+switch. trim[3:0] sets the starving current so that a tap is 1 ns at each corner. benches/trim_codes.csv holds the trim
+and base that the delay bench's search chooses at each corner.
 
 ```
  clk ─┬──────────────────────────────► nowtap_ctrl (SystemVerilog) ──► busy, done, frame, dout, overflow
@@ -31,9 +32,10 @@ corner.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet). The whole channel runs with the controller in the
-loop through ngspice's d_cosim on Icarus. The channel and delay figures come from `.ci/run` on a clean clone of the
-commit that replaced the delay line, and the ota and startup figures from the first CI run (those benches have not
-changed since).
+loop through ngspice's d_cosim on Icarus. The channel figures come from `.ci/run` on a clean clone of the commit that
+replaced the tapped delay line, before the pre-delay became coarse, and the ota and startup figures from the first CI
+run (those benches have not changed since). The delay figures come from
+`signoff sim signoff/nowtap.toml delay --corner tt,ss,ss_cold,ff,ff_hot -j 2` on the coarse pre-delay.
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
@@ -46,21 +48,30 @@ changed since).
 | ota_gain | at least 66 dB | 40.2 (ss) to 55.6 (ff), not met | all five | bench ota |
 | ota_stability | at least 60 deg | 74.9 at every corner, the floor of the overshoot estimate (no overshoot) | all five | bench ota |
 | cmfb_startup | at most 20 mV | 1.1 (ff_hot) to 24.6 (ss_cold), not met at ss_cold | all five | bench startup |
-| delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.886 (ss_cold) to 1.067 (tt) | all five | bench delay |
+| delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.918 (ss) to 1.086 (ff) | all five | bench delay |
 | delay_monotonic | 1 | 1 | all five | bench delay |
-| delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.02 (ff) to 0.19 (tt) | all five | bench delay |
+| delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.003 (ff_hot) to 0.478 (ff) | all five | bench delay |
+| delay_table (own row): search equals benches/trim_codes.csv | 1 | 1 | all five | bench delay |
 
 The first step at tap code 0 is within 0.4% of the next three at every corner, so no transfer is lost at reset release.
 
-The trim search chose these codes:
+The trim search chose these codes, which benches/trim_codes.csv keeps for the whole-channel benches:
 
 | Corner | trim | base | step_min (ns) | step_max (ns) | code 0 (ns) | code 31 (ns) |
 |---|---|---|---|---|---|---|
-| tt | 5 | 3 | 0.976 | 1.067 | -0.197 | 31.358 |
-| ss | 7 | 3 | 0.891 | 1.019 | 0.150 | 30.840 |
-| ss_cold | 13 | 3 | 0.886 | 1.031 | 0.178 | 30.938 |
-| ff | 4 | 4 | 0.961 | 1.053 | 0.020 | 31.083 |
-| ff_hot | 3 | 4 | 0.978 | 1.031 | -0.036 | 30.918 |
+| tt | 6 | 3 | 0.929 | 1.066 | -0.415 | 30.235 |
+| ss | 7 | 2 | 0.918 | 1.036 | -0.446 | 30.217 |
+| ss_cold | 12 | 2 | 0.928 | 1.070 | -0.280 | 31.040 |
+| ff | 4 | 3 | 0.970 | 1.086 | -0.488 | 31.149 |
+| ff_hot | 4 | 5 | 0.958 | 1.054 | 0.003 | 30.617 |
+
+Code 0 lies within 0.1 step of half a step from s0 at tt, ss and ff, because base moves it by whole taps. The fine
+pre-delay had chosen base 3 or 4 at every corner, and the coarse one spreads the choice from 2 to 5.
+
+The delay bench's instants at tt (trim 6, base 3) were checked against a run at reltol 1e-5 with a 10 ps step limit.
+In a four-strobe run at the bench's settings codes 0, 15, 16 and 31 read 8.7 ps early to 29.6 ps late, and the same
+codes in the bench's own 32-code sweep read 43.5 ps early (code 31) to 33.2 ps late (code 16). The step from code 15
+to 16, which sets step_max at tt, reads 1.066 ns in the sweep against 1.007 ns in the reference.
 
 The channel's prediction is still the closed-form count from the capacitors and the pedestal divider in the simulated
 netlist, n (Cs Vin + Cp Vped) / Cf reaching 0.4 V, because the Python model is not built yet. Rows that are not met, and
@@ -99,11 +110,20 @@ are ngspice's, taken while eight to ten runs shared the machine's eight cores.
 | channel deck at tt, run directly on the previous line variant | 10.5 us | 1897 s |
 | channel deck at ss_cold, run directly on the previous line variant | 10.5 us | 2350 s |
 | channel bench in CI, each corner | 10.5 us | 33 (ss) to 43 (ss_cold) minutes of wall time |
-| delay bench, one corner (38 points) | 38 x 0.3 us | 2430 to 2600 s |
+| delay bench, one corner (two runs, 36 to 37 strobes) | 0.75 us and 4.2 us | 580 (ss) to 668 (ss_cold) s |
 | measure deck at tt, run directly | 41 us | stopped at 25.5 us after 4698 s; about 7500 s at that rate, over its 60 minutes in CI |
 
-The CI plan follows these rates: the channel bench has 90 minutes at each corner, the delay bench 90 and the measure
-bench 60. The whole `.ci/run` on a clean clone with an empty HOME took 4429 s (74 minutes) of wall time on eight cores,
+The delay bench's cost check (`DELAY_TRIM_COST=trim,base,code`) runs four real 160 ns cycles of the line, phasegen,
+the bias block, the front end and the comparator at tt, once with the strobe running and once with sample_en held low,
+and takes the difference as the line's cost. At code 0 it was run on the fine pre-delay and on the coarse one:
+
+| Line | strobe running | strobe held | line's cost per cycle | line's supply current |
+|---|---|---|---|---|
+| 15 fine pre-delay taps (trim 5, base 3) | 9556 points, 137.5 s | 7263 points, 79.8 s | 573 points, 14.4 s | 25.8 uA |
+| 3 coarse pre-delay taps (trim 6, base 3) | 8647 points, 102.0 s | 7262 points, 69.7 s | 346 points, 8.1 s | 27.2 uA |
+
+The CI plan follows these rates: the channel bench has 90 minutes at each corner, the delay bench 20 and the measure
+bench 60. The delay bench's budget is 10 CPU minutes a corner, which it misses by up to 11% (ss_cold). The whole `.ci/run` on a clean clone with an empty HOME took 4429 s (74 minutes) of wall time on eight cores,
 well over the 30-minute aim, and ended with SIGNOFF OPEN.
 
 ## Repository

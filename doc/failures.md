@@ -131,3 +131,56 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Fix: each point ramps the supply from zero and waits 60 ns before the s3 falling edge, so the power-up state
   washes out of the line. On the old line at tt, with a 120 ns wait, code 0 read -0.109 ns against -0.104 ns from
   the deck that started at full supply.
+
+## Batched delay bench spent 900 time points on a strobe
+
+- Seen in: the first version of the batched delay bench at tt, a four-strobe check run (trim 5, base 3) with the
+  25 MHz clock and the controller's windows running in every 160 ns cycle.
+- Cause: every source edge restarts the step control from a small step, so each clock and window edge cost 30 to 100
+  time points even where nothing else switched, and a strobe at code 0 took about 900.
+- Fix: the bench keeps only the two clock edges around the strobe, moves the other window edges to the code change,
+  holds xfer and evaluate low and packs the strobes 120 ns apart. The cost check keeps the real cycle.
+
+## Delay instants 45 ps off at a 2 ns step limit
+
+- Seen in: check runs of the batched delay bench at tt (trim 5, base 3, codes 0, 15, 16 and 31) against a run at
+  reltol 1e-5 with a 10 ps step limit. Code 31 read 44.7 ps early, and 33 ps late with trtol=1 added.
+- Cause: between edges the step grows to its limit on the slow starved ramps, and the truncation error adds up
+  along the taps.
+- Fix: a 0.5 ns step limit, within 7.5 ps of the reference at about the same CPU time (84 s against 80 s for the
+  four strobes).
+
+## Coarse pre-delay spread the base codes over 2.5 taps
+
+- Seen in: search runs of the delay bench on the first coarse pre-delay, three taps of inverters five times wider.
+  The base estimates were 3.6 at ss_cold, 4.7 at ff and 6.1 at ff_hot, and tt chose base 5, where the fine
+  pre-delay had chosen 3 or 4 at every corner.
+- Cause: not isolated. A coarse tap is shorter than five fine taps by an amount that changes with the corner, most
+  at ff_hot. The likely reason is that the wider PMOS of the next coarse inverter switches earlier on the starved
+  edge.
+- Fix: every code stayed inside 0 to 7, so the tracking was kept and the coarse taps were made 5.5 times wider,
+  which moves the base codes toward the middle of the range. Narrowing them to 4.5 times moved the tt estimate the
+  wrong way, to 5.9.
+
+## Delay bench stopped with 'timestep too small' at ff_hot
+
+- Seen in: the search run of the delay bench at ff_hot with coarse taps 4.5 times wider, at 650.4 ns, 10 ns after
+  the s0 edge of the strobe at trim 12, base 0 and code 0, with 983 of 4,246 time points rejected.
+- Cause: not isolated. The stop came while the strobe's trailing edge left the pre-delay for the base stages, as in
+  the whole-channel stops. With taps 5.5 times wider the run stopped at 274.1 ns instead, 5.9 ns ahead of the first
+  s0 edge, and at 295.9 ns with the NAND inputs in the old order. Removing the line's current probe did not help.
+  The same
+  run with taps five times wider did not stop.
+- Fix: a 0.25 ns step limit in place of 0.5 ns, with which the run completes in about the same CPU time (72.9 s
+  against 74.2 s for the four search strobes), because it needs fewer iterations per point.
+
+## Delay sweep instants up to 44 ps off the reference
+
+- Seen in: the delay bench at tt (trim 6, base 3) against a run at reltol 1e-5 with a 10 ps step limit. In the
+  32-code sweep code 31 read 43.5 ps early and code 16 33.2 ps late, so the step from code 15 to 16 read 1.066 ns
+  against 1.007 ns. A four-strobe run with the same settings read the same codes within 29.6 ps, and code 31 in the two
+  runs differed by 58 ps.
+- Cause: not isolated. Code 0, the first strobe of both runs, read the same in both, so the error depends on the
+  strobes that went before it. Solver error of the 0.25 ns step limit at reltol 1e-4 is the likely cause.
+- Fix: open. A tighter step limit costs CPU time that the bench does not have. The step rows hold with 64 ps of margin
+  or more at every corner.
