@@ -134,3 +134,32 @@ binary-stage delay line that replaced the tapped line after the first CI run.
      - minor
      - The pre-delay went from 16 to 15 taps.
      - delay bench (base_code) at every corner
+   * - S2
+     - Four stacked saturation voltages left 0.28 V of the 1.08 V supply for 0.4 V of swing per side, so the plain
+       folded cascode gave 52 dB at tt and 40 dB at ss.
+     - serious
+     - Both cascodes gain-boosted. The fold nodes sit at 5/24, the PMOS cascode sources at 19/24 and the output common
+       mode at 1/2 of the supply, from the bias block's divider.
+     - ota bench at every corner (dc_gain_db at zero and at 0.2 V per side)
+   * - S5
+     - Shorted bottom plates in phi2 gave the summing nodes no common-mode reference, and switch charge walked them up
+       by 86 mV over a calibration at ss_cold.
+     - serious
+     - The bottom plates go to tapref in phi2. The summing nodes then settle toward vcmi less half the differential
+       input.
+     - hold bench (sum_cm_drift_mv)
+   * - S6
+     - The phase margin came from an overshoot estimate that clamped at 74.9 deg, and the benches loaded the outputs
+       with a stand-in for the comparator.
+     - serious
+     - An AC copy of the integrator, assembled from its sub-blocks with Middlebrook probes, takes its operating point
+       from the transient of the real integrator. The differential, common-mode, CMFB and booster loops are measured in
+       the transfer and the hold state, with the real comparator as load in both benches.
+     - ota bench at every corner (pm_deg and each loop's margin)
+   * - S7
+     - The SC CMFB refreshed against vbp, which does not give the top devices their real current, so 24.6 mV of common
+       mode error remained at ss_cold.
+     - serious
+     - The CMFB refreshes against the top gate of eighth-scale replicas of the half circuit at its real node voltages,
+       and is preset to it during reset.
+     - startup bench at every corner (cm_error_mv, warm_cycles)

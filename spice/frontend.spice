@@ -29,7 +29,9 @@ xmtopp topp phi1e vcmi vssa sg13_lv_nmos w=6u l=0.13u  ; opens first, sets sampl
 xmtopn topn phi1e vcmi vssa sg13_lv_nmos w=6u l=0.13u
 
 * TRANSFER SWITCHES
-xmshort botp phi2 botn vssa sg13_lv_nmos w=5u l=0.13u
+* Both bottom plates go to tapref, so every transfer returns the summing nodes' common mode toward vcmi.
+xmxfrp botp phi2 inn vssa sg13_lv_nmos w=5u l=0.13u
+xmxfrn botn phi2 inn vssa sg13_lv_nmos w=5u l=0.13u
 xmsump topp phi2 sump vssa sg13_lv_nmos w=4u l=0.13u
 xmsumn topn phi2 sumn vssa sg13_lv_nmos w=4u l=0.13u
 

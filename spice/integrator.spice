@@ -3,7 +3,12 @@
 xfront vdda vssa tap tapref cal phi1e phi1e_b phi1 phi1_b phi2 phi2_b refp refn vcmi sump sumn frontend
 
 * Positive input lowers sump, so sump drives the inverting input.
-xota vdda vssa sumn sump outp outn vbp vbpc vbnc vbn vcmo phi1 phi1_b phi2 phi2_b ota
+xota vdda vssa sumn sump outp outn vbp vbpc vbnc vbn vcmo phi1 phi1_b phi2 phi2_b int_reset int_reset_b ota
+xfb vdda vssa sump sumn outp outn vcmi int_reset int_reset_b integrator_feedback
+.ends integrator
+
+
+.subckt integrator_feedback vdda vssa sump sumn outp outn vcmi int_reset int_reset_b
 
 * FEEDBACK CAPACITORS
 xcfp1 sump outp cap_cmim w=5.72u l=5.72u
@@ -53,4 +58,4 @@ cw_outp outp vssa 20f
 cw_outn outn vssa 20f
 cw_int_reset int_reset vssa 15f
 cw_int_reset_b int_reset_b vssa 15f
-.ends integrator
+.ends integrator_feedback

@@ -32,8 +32,8 @@ corner.
 
 Every figure below comes from the schematic (no block is drawn yet). The whole channel runs with the controller in the
 loop through ngspice's d_cosim on Icarus. The channel and delay figures come from `.ci/run` on a clean clone of the
-commit that replaced the delay line, and the ota and startup figures from the first CI run (those benches have not
-changed since).
+commit that replaced the delay line, before the gain-boosted OTA, so the channel rows have not been rerun on it. The ota
+and startup figures come from `signoff sim` runs of each bench at each corner on the boosted OTA.
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
@@ -43,9 +43,10 @@ changed since).
 | channel_count: count minus prediction | at most 1 | 0, and 1 at ss | all five | bench channel |
 | channel_clipping: last step ratio | at least 0.9 | 0.915 (ss) to 0.994 (ff) | all five | bench channel |
 | channel_first_step (own row): first step over the next three | 0.9 to 1.1 | 1.0010 (ff) to 1.0035 (ss) | all five | bench channel |
-| ota_gain | at least 66 dB | 40.2 (ss) to 55.6 (ff), not met | all five | bench ota |
-| ota_stability | at least 60 deg | 74.9 at every corner, the floor of the overshoot estimate (no overshoot) | all five | bench ota |
-| cmfb_startup | at most 20 mV | 1.1 (ff_hot) to 24.6 (ss_cold), not met at ss_cold | all five | bench startup |
+| ota_gain | at least 66 dB | 70.6 (ss) to 85.4 (ff), at 0.2 V per side | all five | bench ota |
+| ota_stability | at least 60 deg | 62.9 (ff) to 68.8 (ss_cold), worst of the differential, common-mode, CMFB and booster loops in transfer and hold | all five | bench ota |
+| cmfb_startup | at most 20 mV | 0.81 (tt) to 6.3 (ss_cold) | all five | bench startup |
+| cmfb_warmup (own row): cycles until the common mode settles in reset | at most 24 | 1, and 4 at ss_cold | all five | bench startup |
 | delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.886 (ss_cold) to 1.067 (tt) | all five | bench delay |
 | delay_monotonic | 1 | 1 | all five | bench delay |
 | delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.02 (ff) to 0.19 (tt) | all five | bench delay |

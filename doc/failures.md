@@ -20,29 +20,36 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Cause: the bottom plates float in phi2, so nothing restores the summing nodes' common mode after reset. It followed the
   output common mode while the CMFB was still settling.
 - Fix: CMFB refresh capacitors raised from 50 fF to 100 fF, and the release comes only after the CMFB has settled (the
-  controller's 32-cycle warm-up). Junction leakage of those nodes over a long count at ff_hot is not simulated yet.
+  controller's 32-cycle warm-up). The bottom plates now go to tapref in phi2, so each transfer returns the summing
+  nodes toward vcmi less half the differential input. Junction leakage of those nodes over a long count at ff_hot is
+  not simulated yet.
 
 ## Output common mode 20 to 40 mV under vcmo
 
 - Seen in: the startup bench at tt and ss_cold.
-- Cause: the CMFB-controlled PMOS sources had only 0.14 V across them.
-- Fix: vbpc lowered and the sources widened from 24 um to 28 um. The error is 11 mV at tt and about 25 mV at ss_cold,
-  which still misses the cmfb_startup row there.
+- Cause: the SC CMFB refreshed against vbp, while the top PMOS devices need the gate voltage that makes them carry
+  the sink current less half the tail current at their own drain voltage. At ss_cold that gate sat 18 mV below vbp.
+- Fix: the CMFB refreshes against vref, the top gate of two eighth-scale replicas of the half circuit, and is preset
+  to it during reset. The startup bench reads 6.3 mV at ss_cold.
 
 ## OTA gain 52 dB at tt
 
 - Seen in: the ota bench at tt (held output over the summing-node difference), and as a step that shrinks from 6.19 mV
   to 6.12 mV over 16 cycles in the integrator step bench.
-- Cause: not isolated yet. The folded branches are likely short of headroom, so a cascode or a current source sits near
-  triode.
-- Fix: open. Gain boosting of the NMOS cascodes is the planned fallback. The row is listed in signoff/pending.
+- Cause: four stacked saturation voltages left 0.28 V of the 1.08 V supply for 0.4 V of swing per side, so a cascode
+  entered triode early, and the plain cascodes' output resistance set 52 dB at tt and 40 dB at ss.
+- Fix: both cascodes are gain-boosted, with the fold nodes held at 5/24 and the PMOS cascode sources at 19/24 of the
+  supply, and the output common mode at 1/2. The ota bench reads 70.6 dB at ss at 0.2 V per side and 81 dB at tt.
 
 ## AC deck of the OTA found no operating point
 
-- Seen in: a first ota deck that froze the switches and broke the loop with a large L and C.
-- Cause: the frozen netlist's operating point did not converge under gmin or source stepping. The cause is not known.
-- Fix: the ota bench now takes the gain and the phase margin from a transient of the integrator with its real phases
-  and loads, after the CMFB has settled. The margin is estimated from the overshoot of the loop's step response.
+- Seen in: a first ota deck that froze the switches and broke the loop with a large L and C, and later a deck whose
+  servos fed the output difference back to the summing nodes through B sources with a gain of 100.
+- Cause: the SC CMFB and the summing nodes have no DC path. The B-source servos drove the summing nodes to tens of
+  volts while Newton searched, and gmin and source stepping both failed, after which ngspice ran a transient
+  operating point.
+- Fix: the AC copy in the ota bench holds its summing nodes, outputs and CMFB node through 1e12 H inductors at the
+  values that the transient of the real integrator reached, and converges directly.
 
 ## Comparator offset of +75 mV at tt
 
@@ -131,3 +138,47 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Fix: each point ramps the supply from zero and waits 60 ns before the s3 falling edge, so the power-up state
   washes out of the line. On the old line at tt, with a 120 ns wait, code 0 read -0.109 ns against -0.104 ns from
   the deck that started at full supply.
+
+## CMFB preset pulled vcmo 270 mV low
+
+- Seen in: the first transient of the boosted OTA at tt, in its initial operating point with int_reset high.
+- Cause: the CMFB replica used other finger widths than the main devices (a single 7.5 um sink finger against 10 um
+  fingers, 4 um tail fingers against 8 um), so the top devices at vref carried about 6 uA per side less than the sinks
+  took, and the preset switches drew the difference from the vcmo divider.
+- Fix: every mirror on vbn and vbp and every replica use the main devices' finger widths (2.5 um for vbn, 4 um for
+  vbp). vcmo then sits within 4 mV of half the supply in reset.
+
+## Booster loop margin of 13.8 deg
+
+- Seen in: the ota bench at tt, in the loop of the NMOS cascode's booster.
+- Cause: the booster's mirrors (2 um / 1 um at 2.5 uA) put two poles near 200 MHz, just above its 120 MHz crossover.
+- Fix: mirrors of L = 0.3 um and a capacitor at each booster output, 80 fF for the NMOS cascodes and 50 fF for the
+  PMOS cascodes, after 57.4 deg at ff with 50 fF.
+
+## Differential loop margin of 30 deg
+
+- Seen in: the ota bench at tt, with the crossover at 120 MHz in transfer and 127 MHz in hold.
+- Cause: the 80 uA input pair drove only the feedback network and the comparator, so the main loop crossed above the
+  boosters and near the fold-node pole.
+- Fix: 400 fF from each output to vssa, which moves the crossover to 64 MHz in transfer and 88 MHz in hold at tt.
+
+## Hold-state operating point failed at ff
+
+- Seen in: the ota bench at ff (1.32 V, -40 C), in the AC copy's hold state, after the transfer state had converged.
+- Cause: in hold both plates of the sampling and refresh capacitors and the comparator's top plates float, held only
+  by 1e12 Ohm of rshunt. Gmin and source stepping failed, and the transient operating point stopped.
+- Fix: rshunt is 1e9 Ohm for the hold-state runs. The gain is read in the transfer state at 1e12 Ohm.
+
+## Benches ran at a 50 ps step limit
+
+- Seen in: the ota bench, whose 1.3 us transient took 141 CPU s, and the startup bench, 239 CPU s at ss_cold.
+- Cause: ngspice takes the print step as its step limit, and the decks asked for 0.05 ns and 0.2 ns.
+- Fix: 0.5 ns in the ota bench (47 CPU s for the transient) and 1 ns in the startup bench (107 CPU s), with
+  cm_error_mv 6.3363 against 6.3388 and v0_mv within 0.001 mV of the 0.2 ns run at ss_cold.
+
+## Hold-phase common mode read inside the comparator's decision
+
+- Seen in: the ota bench at tt, where the output common mode read 23 mV lower in hold than at the end of transfer.
+- Cause: the reading fell 18 ns after s3, while the StrongARM fired and kicked its top plates, which the coupling
+  capacitors pass to the outputs.
+- Fix: the ota and startup benches read the hold state 1 ns before s3, where the comparator samples.
