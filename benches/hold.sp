@@ -10,6 +10,14 @@ nowtap hold: summing-node common mode over a zero-input calibration, and the -5 
 .param trel={120n+3*tcyc} treset={trel+nzero*tcyc} trel2={treset+2*tcyc}
 .param tup={trel2+100n} tdown={trel2+nup*tcyc+100n}
 
+* The SC CMFB node and the floating plates have no DC path, and without rshunt the operating point at full
+* supply failed at ss_cold.
+.option rshunt=1e12
+
+* Trapezoidal integration runs the 24 us in 283 CPU s at tt against 371 with gear, with the drift 0.06 mV and the
+* steps 0.0002 mV from the gear run.
+.option method=trap
+
 * SUPPLIES
 vsup vdda_s 0 {vdd}
 rsup vdda_s vdda 0.5

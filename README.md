@@ -46,6 +46,8 @@ and startup figures come from `signoff sim` runs of each bench at each corner on
 | ota_gain | at least 66 dB | 70.6 (ss) to 85.4 (ff), at 0.2 V per side | all five | bench ota |
 | ota_stability | at least 60 deg | 62.9 (ff) to 68.8 (ss_cold), worst of the differential, common-mode, CMFB and booster loops in transfer and hold | all five | bench ota |
 | cmfb_startup | at most 20 mV | 0.81 (tt) to 6.3 (ss_cold) | all five | bench startup |
+| hold_sum_cm_drift (own row): summing-node common mode over 130 zero-input cycles | at most 20 mV | 1.3 (ss_cold) to 11.3 (ff_hot) | all five | bench hold |
+| hold_minus5_step (own row): -5 mV step near 0.4 V over the first | at least 0.5 | 0.987 (ss) to 1.003 (ff) | all five | bench hold |
 | cmfb_warmup (own row): cycles until the common mode settles in reset | at most 24 | 1, and 4 at ss_cold | all five | bench startup |
 | delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.886 (ss_cold) to 1.067 (tt) | all five | bench delay |
 | delay_monotonic | 1 | 1 | all five | bench delay |

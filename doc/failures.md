@@ -182,3 +182,17 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Cause: the reading fell 18 ns after s3, while the StrongARM fired and kicked its top plates, which the coupling
   capacitors pass to the outputs.
 - Fix: the ota and startup benches read the hold state 1 ns before s3, where the comparator samples.
+
+## Hold bench found no operating point at ss_cold
+
+- Seen in: the first run of the hold bench at ss_cold, which starts at full supply.
+- Cause: the SC CMFB node and the capacitor plates that float in the initial phase state have no DC path, and gmin
+  and source stepping both failed at -40 C.
+- Fix: rshunt of 1e12 Ohm in the hold deck, as in the ota deck.
+
+## Hold bench over its CPU budget
+
+- Seen in: the hold bench at tt, 376 CPU s with a 1 ns step limit and 371 with 2 ns, against 300.
+- Cause: the 148 cycles cost their points at the clock edges, where the step limit does not bind.
+- Fix: trapezoidal integration in the hold deck, 283 CPU s at tt, with the drift 0.06 mV and the -5 mV steps
+  0.0002 mV from the gear run.
