@@ -113,8 +113,8 @@ def deck(title, slots, step_limit, options="", phases=False):
         lines += [f"v{name} {name}_s 0 {text}", f"r{name} {name}_s {name} 50"]
     lines += ["",
               "* REFERENCES AND TAP",
-              "vrefp refp_s 0 {0.46*vdd + 0.2}",
-              "vrefn refn_s 0 {0.46*vdd - 0.2}",
+              "vrefp refp_s 0 {0.5*vdd + 0.2}",
+              "vrefn refn_s 0 {0.5*vdd - 0.2}",
               "rrefp refp_s refp 50",
               "rrefn refn_s refn 50",
               "vtap tap 0 0",
@@ -133,7 +133,7 @@ def deck(title, slots, step_limit, options="", phases=False):
               ]
     if phases:
         lines += ["vdl vdda vdda_dl 0"]
-        lines += ["voutp outp_s 0 {0.46*vdd + 0.1}", "voutn outn_s 0 {0.46*vdd - 0.1}",
+        lines += ["voutp outp_s 0 {0.5*vdd + 0.1}", "voutn outn_s 0 {0.5*vdd - 0.1}",
                   "routp outp_s outp 1k", "routn outn_s outn 1k",
                   "xcmp vdda 0 outp outn refp refn vcmc ck_ref ck_ref_b ck_eval ck_eval_b ck_cmp q comparator",
                   "xbq comp_q q vdda 0 sg13g2_buf_1",

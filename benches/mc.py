@@ -15,7 +15,7 @@ from model.conversion import Channel, CodeError, worst_reading_error  # noqa: E4
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CYCLE = 160e-9
-WARM_CYCLES = 24                # CMFB settling with the integrator held in reset
+WARM_CYCLES = 8                 # CMFB settling with the integrator held in reset, as the controller waits
 RESET_CYCLES = 2
 TRANSFERS = 5
 TEST_VOLTS = 0.100              # wide enough for the OTA gain to show on the summing nodes
@@ -84,9 +84,9 @@ vtap tap_s 0 {tap}
 rtap tap_s tap 50
 vtapref tapref_s 0 0
 rtapref tapref_s tapref 50
-vrefp refp_s 0 pwl(0 0 50n {{0.46*vdd+0.2}})
+vrefp refp_s 0 pwl(0 0 50n {{0.5*vdd+0.2}})
 rrefp refp_s refp 50
-vrefn refn_s 0 pwl(0 0 50n {{0.46*vdd-0.2}})
+vrefn refn_s 0 pwl(0 0 50n {{0.5*vdd-0.2}})
 rrefn refn_s refn 50
 vcal cal_s 0 {cal}
 

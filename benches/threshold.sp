@@ -18,16 +18,16 @@ xbias vdda vssa ibias vbp vbpc vbnc vbn vcmi vcmo vcmc idl bias
 xdac vdda vssa idl vddd 0 vddd 0 vbndl delay_dac
 
 * REFERENCES
-vrefp refp_s 0 pwl(0 0 50n {0.46*vdd+0.2})
+vrefp refp_s 0 pwl(0 0 50n {0.5*vdd+0.2})
 rrefp refp_s refp 50
-vrefn refn_s 0 pwl(0 0 50n {0.46*vdd-0.2})
+vrefn refn_s 0 pwl(0 0 50n {0.5*vdd-0.2})
 rrefn refn_s refn 50
 
 * INPUT RAMP
 * The differential input climbs by vstep each cycle from 0.4 V + vlow, around the integrator's output
 * common mode. 1 kOhm and 300 fF stand for the integrator output, which settles the kickback within the hold phase.
-vinp inp_s 0 pwl(0 0 50n {0.46*vdd+0.2+vlow/2} {tstart} {0.46*vdd+0.2+vlow/2} {tstart+ncycles*tcyc} {0.46*vdd+0.2+(vlow+ncycles*vstep)/2})
-vinn inn_s 0 pwl(0 0 50n {0.46*vdd-0.2-vlow/2} {tstart} {0.46*vdd-0.2-vlow/2} {tstart+ncycles*tcyc} {0.46*vdd-0.2-(vlow+ncycles*vstep)/2})
+vinp inp_s 0 pwl(0 0 50n {0.5*vdd+0.2+vlow/2} {tstart} {0.5*vdd+0.2+vlow/2} {tstart+ncycles*tcyc} {0.5*vdd+0.2+(vlow+ncycles*vstep)/2})
+vinn inn_s 0 pwl(0 0 50n {0.5*vdd-0.2-vlow/2} {tstart} {0.5*vdd-0.2-vlow/2} {tstart+ncycles*tcyc} {0.5*vdd-0.2-(vlow+ncycles*vstep)/2})
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 cinp inp 0 300f

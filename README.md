@@ -32,10 +32,8 @@ and base that the delay bench's search chooses at each corner.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet). The whole channel runs with the controller in the
-loop through ngspice's d_cosim on Icarus. The channel figures come from `.ci/run` on a clean clone of the commit that
-replaced the tapped delay line, before the pre-delay became coarse, and the ota and startup figures from the first CI
-run (those benches have not changed since). The delay figures come from
-`signoff sim signoff/nowtap.toml delay --corner tt,ss,ss_cold,ff,ff_hot -j 2` on the coarse pre-delay.
+loop through ngspice's d_cosim on Icarus. The figures in this table are being renewed on the gain-boosted OTA and the
+coarse pre-delay; rows without a CI run named below come from `signoff sim` runs of each bench at each corner.
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
@@ -45,9 +43,12 @@ run (those benches have not changed since). The delay figures come from
 | channel_count: count minus prediction | at most 1 | 0, and 1 at ss | all five | bench channel |
 | channel_clipping: last step ratio | at least 0.9 | 0.915 (ss) to 0.994 (ff) | all five | bench channel |
 | channel_first_step (own row): first step over the next three | 0.9 to 1.1 | 1.0010 (ff) to 1.0035 (ss) | all five | bench channel |
-| ota_gain | at least 66 dB | 40.2 (ss) to 55.6 (ff), not met | all five | bench ota |
-| ota_stability | at least 60 deg | 74.9 at every corner, the floor of the overshoot estimate (no overshoot) | all five | bench ota |
-| cmfb_startup | at most 20 mV | 1.1 (ff_hot) to 24.6 (ss_cold), not met at ss_cold | all five | bench startup |
+| ota_gain | at least 66 dB | 70.6 (ss) to 85.4 (ff), at 0.2 V per side | all five | bench ota |
+| ota_stability | at least 60 deg | 62.9 (ff) to 68.8 (ss_cold), worst of the differential, common-mode, CMFB and booster loops in transfer and hold | all five | bench ota |
+| cmfb_startup | at most 20 mV | 0.81 (tt) to 6.3 (ss_cold) | all five | bench startup |
+| hold_sum_cm_drift (own row): summing-node common mode over 130 zero-input cycles | at most 20 mV | 1.3 (ss_cold) to 11.3 (ff_hot) | all five | bench hold |
+| hold_minus5_step (own row): -5 mV step near 0.4 V over the first | at least 0.5 | 0.987 (ss) to 1.003 (ff) | all five | bench hold |
+| cmfb_warmup (own row): cycles until the common mode settles in reset | at most 24 | 1, and 4 at ss_cold | all five | bench startup |
 | delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.918 (ss) to 1.086 (ff) | all five | bench delay |
 | delay_monotonic | 1 | 1 | all five | bench delay |
 | delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.003 (ff_hot) to 0.478 (ff) | all five | bench delay |
