@@ -1,3 +1,4 @@
+import csv
 import math
 import os
 import re
@@ -16,6 +17,10 @@ CYCLE = 160e-9
 CLOCK = 40e-9
 CODE_BITS = 10
 HOLD_BEFORE_S3 = 5e-9           # differential output read in the hold phase, ahead of the comparator clock
+START_AFTER_RELEASE = 35e-9     # start value read 5 ns before the first s0 after release, ahead of the first transfer
+WARM_CYCLES = 32                # the controller's warm-up after reset
+COUNT_MAX = 20                  # largest count the run leaves room for
+TRIM_TABLE = ROOT / "benches/trim_codes.csv"
 CMIM_AREA = 1.5e-15             # F/um2, typical; only ratios matter here
 CMIM_EDGE = 40e-18              # F/um
 
@@ -82,15 +87,37 @@ def pedestal_fraction(lines, high="pedhi", low="pedlo"):
     return (squares[high] - squares[low]) / squares["refp"]
 
 
-def predicted_count(netlist, tap_volts=TAP_VOLTS, threshold=THRESHOLD_VOLTS):
-    """Closed-form count: cycles until n (Cs Vin + Cp Vped) / Cf reaches the threshold."""
+def predicted_step(netlist, tap_volts=TAP_VOLTS, threshold=THRESHOLD_VOLTS):
+    """Differential integrator step (Cs Vin + Cp Vped) / Cf from the netlist's capacitors."""
     frontend, integrator = subcircuit(netlist, "frontend"), subcircuit(netlist, "integrator")
     sampling, pedestal = capacitance(frontend, "xcsp"), capacitance(frontend, "xcpedp")
     feedback = capacitance(integrator, "xcfp")
     step = (sampling * tap_volts + pedestal * pedestal_fraction(frontend) * threshold) / feedback
     if step <= 0:
         raise MeasureError("the integrator step is not positive")
-    return math.ceil(threshold / step - 1e-9)
+    return step
+
+
+def predicted_count(netlist, tap_volts=TAP_VOLTS, threshold=THRESHOLD_VOLTS):
+    """Closed-form count: cycles until n steps reach the threshold."""
+    return math.ceil(threshold / predicted_step(netlist, tap_volts, threshold) - 1e-9)
+
+
+# TRIM AND BASE CODES
+
+def trim_codes(corner, path=TRIM_TABLE):
+    """(trim, base) of one corner from the committed table."""
+    try:
+        with open(path, newline="") as stream:
+            rows = [row for row in csv.DictReader(stream) if row.get("corner") == corner]
+        if len(rows) != 1:
+            raise MeasureError(f"{path} has {len(rows)} rows for corner {corner}, not one")
+        trim, base = int(rows[0]["trim"]), int(rows[0]["base"])
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"no trim and base codes for {corner} in {path}: {error}") from error
+    if not (0 <= trim <= 15 and 0 <= base <= 7):
+        raise MeasureError(f"trim {trim} or base {base} for {corner} is out of range")
+    return trim, base
 
 
 # WAVEFORMS
@@ -124,6 +151,14 @@ def decode_frame(time, dout, frame, level):
     return value >> CODE_BITS, value & (2 ** CODE_BITS - 1)
 
 
+def start_value(time, differential, release):
+    """Differential output after reset release, before the first transfer."""
+    instant = release + START_AFTER_RELEASE
+    if instant > time[-1]:
+        raise MeasureError("the run ends before the start value")
+    return float(np.interp(instant, time, differential))
+
+
 def held_outputs(time, differential, release, cycles):
     """Differential output in the hold phase of each cycle, from reset release (index 0) on."""
     instants = release - HOLD_BEFORE_S3 + CYCLE * np.arange(cycles + 1)
@@ -143,6 +178,13 @@ def step_ratios(held, count):
     return steps[0] / steps[1:4].mean(), steps[count - 1] / first_four
 
 
+def step_ratio(held, step):
+    """Mean of the first four steps over the step that the capacitors give."""
+    if len(held) < 5 or step <= 0:
+        raise MeasureError("too few held outputs or no predicted step")
+    return float(np.diff(held)[:4].mean() / step)
+
+
 # RUN
 
 DECK = """nowtap channel: start_raw at +100 mV, tap code 0
@@ -152,15 +194,23 @@ DECK = """nowtap channel: start_raw at +100 mV, tap code 0
 .include {root}/spice/nowtap_analog.spice
 .include rig.spice
 .param tap_volts={tap_volts}
+.param trim_code={trim} base_code={base}
+
+* Trapezoidal integration with KLU: 1.36 times faster than gear here, with the same count.
+.options method=trap klu
 
 * Only start_raw is asserted, at the first clock that the controller accepts after the warm-up.
 xstart start_raw busy_o done_o vdda 0 sg13g2_nor2_1
 vstart start 0 0
 
-.tran 5n 10.5u
+* The stop time leaves room for the warm-up and a count of {count_max}, and the run ends once done has risen and
+* frame has fallen.
+.tran 5n {{release + {cycles} * 160n + 22 * 40n}}
 .control
-save v(vdda_s) v(int_reset) v(frame_o) v(dout_o) v(xdut.outp) v(xdut.outn)
+save v(vdda_s) v(int_reset) v(frame_o) v(dout_o) v(done_o) v(xdut.outp) v(xdut.outn)
+stop when v(done_o) > {half_supply} when v(frame_o) < {low_supply}
 run
+rusage all
 wrdata channel.txt v(vdda_s) v(int_reset) v(frame_o) v(dout_o) v(xdut.outp) v(xdut.outn)
 .endc
 .end
@@ -168,7 +218,7 @@ wrdata channel.txt v(vdda_s) v(int_reset) v(frame_o) v(dout_o) v(xdut.outp) v(xd
 VECTORS = ["vdda", "int_reset", "frame", "dout", "outp", "outn"]
 
 
-def simulate(folder, header, netlist):
+def simulate(folder, header, netlist, corner, supply):
     rig = (ROOT / "benches/rig.spice").read_text()
     controller = ROOT / "build/rtl/nowtap_ctrl.vvp"
     if not controller.is_file():
@@ -177,8 +227,12 @@ def simulate(folder, header, netlist):
     link.unlink(missing_ok=True)
     link.symlink_to(controller)
     (folder / "rig.spice").write_text(rig.replace("$ROOT/build/rtl/nowtap_ctrl.vvp", "./nowtap_ctrl.vvp"))
+    trim, base = trim_codes(corner)
+    cycles = WARM_CYCLES + 1 + 3 + COUNT_MAX + 1
     (folder / "channel.sp").write_text(DECK.format(header=header, netlist=netlist, root=ROOT, tap_volts=TAP_VOLTS,
-                                                   stdcells=os.path.expandvars(STDCELLS)))
+                                                   stdcells=os.path.expandvars(STDCELLS), trim=trim, base=base,
+                                                   count_max=COUNT_MAX, cycles=cycles, half_supply=supply / 2,
+                                                   low_supply=supply / 10))
     log = folder / "channel.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
@@ -192,14 +246,19 @@ def simulate(folder, header, netlist):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="channel."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner, supply = os.environ.get("SIGNOFF_CORNER", ""), float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
-        prediction = predicted_count(Path(netlist).read_text())
-        time, wave = simulate(folder, header, netlist)
+        text = Path(netlist).read_text()
+        prediction, step = predicted_count(text), predicted_step(text)
+        time, wave = simulate(folder, header, netlist, corner, supply)
         level = wave["vdda"].max() / 2
         _, count = decode_frame(time, wave["dout"], wave["frame"], level)
         release = crossing(time, wave["int_reset"], level, False)
-        held = held_outputs(time, wave["outp"] - wave["outn"], release, count)
+        differential = wave["outp"] - wave["outn"]
+        held = held_outputs(time, differential, release, count)
         first_ratio, last_ratio = step_ratios(held, count)
+        ratio = step_ratio(held, step)
+        start = start_value(time, differential, release)
     except MeasureError as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1
@@ -208,7 +267,8 @@ def main():
     print(f"count_error = {abs(count - prediction)}")
     print(f"first_step_ratio = {first_ratio:.4f}")
     print(f"last_step_ratio = {last_ratio:.4f}")
-    print(f"v0_mv = {held[0] * 1e3:.3f}")
+    print(f"step_ratio = {ratio:.4f}")
+    print(f"v0_mv = {start * 1e3:.3f}")
     return 0
 
 

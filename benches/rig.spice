@@ -1,6 +1,6 @@
 * SUPPLY, BIAS AND REFERENCES
 * The supply ramps up from zero, so the operating point is trivial and the CMFB starts from where power-up leaves it.
-vsup vdda_s 0 pwl(0 0 500n {vdd})
+vsup vdda_s 0 pwl(0 0 200n {vdd})
 rsup vdda_s vdda 0.5
 cdec vdda 0 100p
 iib vdda_s ibias 10u
@@ -16,9 +16,11 @@ rtap tap_s tap 50
 rtapref tapref_s tapref 50
 
 * CORE CLOCK AND RESET
+* Reset is released on a falling clock edge, 200 ns after the supply has reached vdd.
+.param release=400n
 vclk clk_s 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 1u 0 1.0002u {vdd})
+vrst rst_s 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
 rrst rst_s rst_n 50
 
 * TAP CODE 0
@@ -28,15 +30,15 @@ vsel2 tap_sel2 0 0
 vsel1 tap_sel1 0 0
 vsel0 tap_sel0 0 0
 
-* TRIM 5 AND BASE 3 FROM THE DELAY BENCH'S SEARCH AT TT
-* A constant tap input makes the sampling instant immaterial here, so the typical codes serve every corner.
-vtrim3 trim3 0 0
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 {vdd}
-vbase2 base2 0 0
-vbase1 base1 0 {vdd}
-vbase0 base0 0 {vdd}
+* TRIM AND BASE CODES
+* The deck sets trim_code and base_code from the corner's row of trim_codes.csv.
+vtrim3 trim3 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+vbase2 base2 0 {vdd*(floor(base_code/4)-2*floor(base_code/8))}
+vbase1 base1 0 {vdd*(floor(base_code/2)-2*floor(base_code/4))}
+vbase0 base0 0 {vdd*(base_code-2*floor(base_code/2))}
 
 * CHANNEL
 xdut vdda 0 tap tapref refp refn ibias clk trim0 trim1 trim2 trim3 base0 base1 base2

@@ -105,3 +105,61 @@ def test_a_falling_integrator_is_refused():
     held = -np.arange(13) * 0.034
     with pytest.raises(channel.MeasureError):
         channel.step_ratios(held, 12)
+
+
+def test_predicted_step_of_the_nominal_capacitors():
+    assert channel.predicted_step(netlist()) == pytest.approx((5 * 0.1 + 0.125 * 0.4) / 16)
+    assert channel.predicted_step(netlist(feedback=8)) == pytest.approx(2 * channel.predicted_step(netlist()))
+
+
+# TRIM AND BASE CODES
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_each_corner_gets_its_own_codes():
+    assert channel.trim_codes("tt") == (5, 3)
+    assert channel.trim_codes("ss_cold") == (13, 3)
+    assert channel.trim_codes("ff_hot") == (3, 4)
+
+
+def test_missing_or_garbled_codes_are_refused():
+    with pytest.raises(channel.MeasureError):
+        channel.trim_codes("ss_cold", CASES / "trim_codes_no_ss_cold.csv")
+    with pytest.raises(channel.MeasureError):
+        channel.trim_codes("tt", CASES / "trim_codes_garbled.csv")
+    with pytest.raises(channel.MeasureError):
+        channel.trim_codes("ss_cold", CASES / "trim_codes_out_of_range.csv")
+    with pytest.raises(channel.MeasureError):
+        channel.trim_codes("tt", CASES / "trim_codes_twice.csv")
+    with pytest.raises(channel.MeasureError):
+        channel.trim_codes("tt", CASES / "no_such_table.csv")
+    with pytest.raises(channel.MeasureError):
+        channel.trim_codes("")
+
+
+# START VALUE AND STEP RATIO
+
+def test_start_value_is_read_after_release():
+    release = 1e-6
+    time = np.arange(0, 2e-6, 1e-9)
+    wave = np.where(time < release + 2e-9, 0.050, -0.003)
+    assert channel.start_value(time, wave, release) == pytest.approx(-0.003)
+    with pytest.raises(channel.MeasureError):
+        channel.start_value(time[time < release + 20e-9], wave[time < release + 20e-9], release)
+
+
+def test_step_ratio_against_the_capacitors():
+    steps = np.array([0.034, 0.034, 0.034, 0.034, 0.100, 0.010])
+    held = np.concatenate([[0.002], 0.002 + np.cumsum(steps)])
+    assert channel.step_ratio(held, 0.034) == pytest.approx(1.0)
+    assert channel.step_ratio(held, 0.068) == pytest.approx(0.5)
+    low_first = np.concatenate([[0.0], np.cumsum([0.030, 0.034, 0.034, 0.034, 0.034])])
+    assert channel.step_ratio(low_first, 0.034) == pytest.approx(0.132 / 4 / 0.034)
+
+
+def test_step_ratio_refuses_a_short_run_or_no_step():
+    with pytest.raises(channel.MeasureError):
+        channel.step_ratio(np.array([0.0, 0.034, 0.068]), 0.034)
+    with pytest.raises(channel.MeasureError):
+        channel.step_ratio(np.arange(8) * 0.034, 0.0)

@@ -1,10 +1,12 @@
+import csv
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-DECK = Path(__file__).resolve().parent.parent / "benches/measure.sp"
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches/measure.sp"
 CLOCK = 40e-9
 
 
@@ -16,7 +18,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4e} {value:g}" for time, value in points) + ")"
 
 
-def run(folder, ncal, nraw, frame_bits=20, load_ohms=4000):
+def run(folder, ncal, nraw, frame_bits=20, load_ohms=4000, done_bits=20):
     start, frame = 1e-6, 3e-6
     word = f"{ncal:010b}{nraw:010b}"
     dout = [(0, 0)]
@@ -34,6 +36,7 @@ def run(folder, ncal, nraw, frame_bits=20, load_ohms=4000):
         f"vframe frame_o 0 {frame_source}",
         f"vdout dout_o 0 {pwl(dout)}",
         "vovf overflow_o 0 0",
+        f"vdone done_o 0 {pwl([(0, 0), (frame + CLOCK * done_bits, 0), (frame + CLOCK * done_bits + 0.1e-9, 1.2)])}",
         ".tran 1n 4.2u",
         control_block(),
         ".end",
@@ -67,3 +70,32 @@ def test_missing_frame_leaves_no_reading(tmp_path):
     values, log = run(tmp_path, 128, 64, frame_bits=None)
     assert "t_frame" in log and "failed" in log
     assert "reading_error_mv" not in values or values["reading_error_mv"] != values["reading_error_mv"]
+
+
+def test_done_ahead_of_the_last_bit_leaves_no_reading(tmp_path):
+    values, log = run(tmp_path, 128, 127, done_bits=12)
+    assert "bits of the frame are missing" in log
+    assert "reading_error_mv" not in values and "ncal" not in values
+
+
+# DECK SETTINGS
+
+def deck_parameters():
+    return {key: value for key, value in re.findall(r"(\w+)=(\S+)", "\n".join(
+        line for line in DECK.read_text().split("\n") if line.startswith(".param")))}
+
+
+def test_deck_runs_with_the_typical_trim_and_base_codes():
+    with open(ROOT / "benches/trim_codes.csv", newline="") as stream:
+        typical = [row for row in csv.DictReader(stream) if row["corner"] == "tt"]
+    assert len(typical) == 1
+    parameters = deck_parameters()
+    assert (int(parameters["trim_code"]), int(parameters["base_code"])) == (int(typical[0]["trim"]),
+                                                                           int(typical[0]["base"]))
+
+
+def test_deck_stop_time_follows_the_controller_warm_up():
+    warm = re.search(r"WARM_CYCLES\s*=\s*(\d+)", (ROOT / "rtl/nowtap_ctrl.sv").read_text())
+    parameters = deck_parameters()
+    assert int(parameters["warm_cycles"]) == int(warm[1])
+    assert int(parameters["ncal_max"]) > 128 and int(parameters["nraw_max"]) > 64

@@ -31,18 +31,21 @@ corner.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet). The whole channel runs with the controller in the
-loop through ngspice's d_cosim on Icarus. The channel and delay figures come from `.ci/run` on a clean clone of the
-commit that replaced the delay line, and the ota and startup figures from the first CI run (those benches have not
-changed since).
+loop through ngspice's d_cosim on Icarus. The channel figures at tt and ss_cold come from `signoff sim` runs of the
+channel bench with the shortened rig, trap with KLU and each corner's own trim and base codes. Those at ss, ff and ff_hot
+come from `.ci/run` on a clean clone of the commit that replaced the delay line, which ran the old rig with gear and the
+typical codes at every corner. The delay figures come from that CI run too, and the ota and startup figures from the
+first CI run (those benches have not changed since).
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | none yet, the run exceeds its time limit and a direct run stopped at 25.5 us | tt | bench measure |
+| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | none yet, the run at tt needs over 60 CPU minutes | tt | bench measure |
 | supply_current | at most 0.6 mA | none yet | tt | bench measure |
-| channel_code: count at +100 mV | 11 to 13 | 12, and 13 at ss | all five | bench channel |
-| channel_count: count minus prediction | at most 1 | 0, and 1 at ss | all five | bench channel |
-| channel_clipping: last step ratio | at least 0.9 | 0.915 (ss) to 0.994 (ff) | all five | bench channel |
-| channel_first_step (own row): first step over the next three | 0.9 to 1.1 | 1.0010 (ff) to 1.0035 (ss) | all five | bench channel |
+| channel_code: count at +100 mV | 11 to 13 | 12 at tt and ss_cold; 13 at ss and 12 at ff and ff_hot on the old rig | all five | bench channel |
+| channel_count: count minus prediction | at most 1 | 0 at tt and ss_cold; 1 at ss on the old rig | all five | bench channel |
+| channel_clipping: last step ratio | at least 0.9 | 0.987 (tt), 0.989 (ss_cold); 0.915 (ss) to 0.994 (ff) on the old rig | all five | bench channel |
+| channel_first_step (own row): first step over the next three | 0.9 to 1.1 | 1.0015 (tt), 1.0017 (ss_cold) | all five | bench channel |
+| channel_step (own row): mean of the first four steps over the capacitors' step | 0.95 to 1.05 | 0.9902 (tt), 0.9907 (ss_cold); not run at ss, ff and ff_hot | all five | bench channel |
 | ota_gain | at least 66 dB | 40.2 (ss) to 55.6 (ff), not met | all five | bench ota |
 | ota_stability | at least 60 deg | 74.9 at every corner, the floor of the overshoot estimate (no overshoot) | all five | bench ota |
 | cmfb_startup | at most 20 mV | 1.1 (ff_hot) to 24.6 (ss_cold), not met at ss_cold | all five | bench startup |
@@ -51,8 +54,14 @@ changed since).
 | delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.02 (ff) to 0.19 (tt) | all five | bench delay |
 
 The first step at tap code 0 is within 0.4% of the next three at every corner, so no transfer is lost at reset release.
+The start value after release (v0_mv, read 35 ns after int_reset falls, before the first transfer) is -0.005 mV at tt
+and -0.002 mV at ss_cold.
 
-The trim search chose these codes:
+The channel_step row holds the mean of the first four +100 mV steps within 5% of the step that the capacitors give.
+The calibrated reading leaves about 7% of scale error after quantization, and the step, the threshold and the
+comparator offset share it, so the step takes 5% and the other two the rest. Finite OTA gain shows here as a low ratio.
+
+The trim search chose these codes, which benches/trim_codes.csv holds for the whole-channel benches:
 
 | Corner | trim | base | step_min (ns) | step_max (ns) | code 0 (ns) | code 31 (ns) |
 |---|---|---|---|---|---|---|
@@ -89,22 +98,39 @@ failed is on the pending list.
 
 ## Run times
 
-The whole channel runs at reltol 1e-4 with gear, as the block benches do. At reltol 1e-3 it was four to five times
-faster but stopped with 'timestep too small' within a few microseconds at most corners. A direct run of the measure
-deck at reltol 1e-4 and tt also stopped, at 25.5 us of its 41 us (doc/failures.md). CPU times
-are ngspice's, taken while eight to ten runs shared the machine's eight cores.
+The whole-channel decks (channel and measure) run trapezoidal integration with KLU at reltol 1e-4 through a
+deck-level `.options` line, and every other bench keeps gear at reltol 1e-4. The rig ramps the supply in 200 ns and
+releases reset at 400 ns. The controller's warm-up stays at 32 cycles, because the CMFB needs them at ss_cold (below).
+Each deck stops when done rises, and its stop time covers the largest codes it accepts (Ncal up to 192 and Nraw up to
+96 in the measure deck, a count of 20 in the channel deck). CPU times are ngspice's (`rusage all`), taken with four to
+seven other runs on the machine's eight cores.
 
-| Run | Simulated | CPU time |
-|---|---|---|
-| channel deck at tt, run directly on the previous line variant | 10.5 us | 1897 s |
-| channel deck at ss_cold, run directly on the previous line variant | 10.5 us | 2350 s |
-| channel bench in CI, each corner | 10.5 us | 33 (ss) to 43 (ss_cold) minutes of wall time |
-| delay bench, one corner (38 points) | 38 x 0.3 us | 2430 to 2600 s |
-| measure deck at tt, run directly | 41 us | stopped at 25.5 us after 4698 s; about 7500 s at that rate, over its 60 minutes in CI |
+| Run | Options | Simulated | CPU time | CPU per us | Budget |
+|---|---|---|---|---|---|
+| channel bench at tt | trap, KLU, reltol 1e-4 | 8.78 us | 1045 s | 119 s | 12 minutes, not met |
+| channel bench at ss_cold | trap, KLU, reltol 1e-4 | 8.78 us | about 1050 s (process time; the log was overwritten) | 120 s | 12 minutes, not met |
+| channel deck at tt, run directly | gear, reltol 1e-4 | 0.579 us | 46 s, stopped with 'timestep too small' | 80 s | |
+| channel deck at tt, run directly, 1 Meg from phasegen's NOR3 stack nodes to vdda | gear, reltol 1e-4 | 8.78 us | 1549 s | 176 s | |
+| measure bench at tt | trap, KLU, reltol 1e-4 | about 38 us to done at Ncal = 128, Nraw = 64 | over 3600 s, stopped by the 60-minute time-out | | 45 minutes, not met |
+| delay bench, one corner (38 points) | gear, reltol 1e-4 | 38 x 0.3 us | 2430 to 2600 s | | |
 
-The CI plan follows these rates: the channel bench has 90 minutes at each corner, the delay bench 90 and the measure
-bench 60. The whole `.ci/run` on a clean clone with an empty HOME took 4429 s (74 minutes) of wall time on eight cores,
-well over the 30-minute aim, and ended with SIGNOFF OPEN.
+The gear run with the four diagnostic resistors counted 12, as trap did, and its held integrator outputs over the 13
+cycles from release differed from the trap run's by at most 0.006 mV (start value -0.007 mV against -0.005 mV), so
+trap with KLU stands in for gear on the whole channel. It took 1.48 times the CPU of trap.
+
+The channel bench has 40 minutes at each corner and the measure bench 120 in signoff/nowtap.toml, the measured time
+with a margin for a loaded CI machine. Neither meets its CPU budget while the warm-up is 32 cycles, which is 58%
+of the channel run.
+
+### Warm-up
+
+A derived startup deck (integrator and bias only, 100 ns supply ramp, phases from 200 ns, int_reset held) printed the
+output common-mode error during ck_eval of each cycle. The warm-up must leave it within 0.5 mV of its settled value.
+
+| Corner | Error after 8 cycles | 16 cycles | 24 cycles | 32 cycles | 40 cycles | Cycles needed |
+|---|---|---|---|---|---|---|
+| tt | -28.9 mV | -11.0 mV | -10.6 mV | -10.5 mV | -10.6 mV | 16 |
+| ss_cold | -108.4 mV | -40.0 mV | -26.3 mV | -23.8 mV | -23.4 mV | 32 |
 
 ## Repository
 

@@ -90,11 +90,27 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 
 - Seen in: the measure bench at tt and the channel bench at tt, ss_cold, ff and ff_hot, all run at reltol 1e-3, and
   two direct runs of the measure deck at reltol 1e-4 at tt, which stopped at 5.2 us (an earlier line variant) and
-  25.5 us (the current netlist).
-- Cause: not isolated. Most stops fell within 2 ns of a clock edge, and the Icarus shim of d_cosim, which cannot
-  abandon a rejected time step, reported time reversals before some of them. Trapezoidal integration stopped too.
-- Fix: open. The whole channel runs at reltol 1e-4 with gear, at which all five channel runs of 10.5 us in CI
-  completed, but the 41 us measure run has not. measure_typ is listed in signoff/pending.
+  25.5 us (the current netlist). With the shortened rig (200 ns ramp, release at 400 ns) a direct run of the channel
+  deck at tt with gear at reltol 1e-4 stopped at 0.5786 us, and a derived measure deck on the old rig timing at
+  reltol 1e-3 with trap stopped at 1.1796 us.
+- Cause: not isolated. Both short stops came as the strobe's rising edge left base stage 1 (bo1 rising through 0.2 to
+  0.5 V) 0.4 to 1.4 ns before an s0 edge, with the step at 100 to 600 ps. At that instant the held NAND2 xgb2d of the
+  line charges its stack node net1 (0.24 to 0.33 V) through its top device, and the PMOS stack nodes net2 and net3 of
+  phasegen's NOR3 xnphi2 sit at 1.34 and 1.36 V, 0.15 V above vdda. At reltol 1e-3 with trap the base-stage nodes
+  (pt14, pt15, b0_d, b1_d, bo0) alternate by 30 to 50 mV from point to point, and bo0 overshoots to 1.24 V. Newton
+  then fails at every step down to 6e-21 s with no trouble node named, so a device or a stored charge, not a node
+  tolerance, refuses the step. A 1 Meg resistor from each of the line's NAND2 stack nodes to ground, or from each of
+  phasegen's NOR3 stack nodes to vdda, let the gear run pass 1.2 us, so neither set of nodes is the cause by itself.
+- Fix: open. The whole-channel decks run trap with KLU at reltol 1e-4, which passed the channel bench at tt and
+  ss_cold, and gear passed the channel deck at tt with the phasegen resistors in place. A stop remains possible in any
+  run.
+
+## Channel and measure benches over their CPU budgets
+
+- Seen in: the channel bench at tt (trap with KLU, reltol 1e-4), 1045 CPU s for 8.78 us against 12 minutes.
+- Cause: the warm-up after reset is 32 integrator cycles (5.1 us), over half of the run, and the CMFB needs them at
+  ss_cold, where the output common mode comes within 0.5 mV of its settled value only after 32 cycles (16 at tt).
+- Fix: open. A CMFB preset during reset is being added, after which the warm-up is set from the startup bench again.
 
 ## Delay instants 0.13 ns off at a 100 ps step limit
 
