@@ -31,8 +31,8 @@ corner.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet). The whole channel runs with the controller in the
-loop through ngspice's d_cosim on Icarus. The channel figures at tt and ss_cold come from `signoff sim` runs of the
-channel bench with the shortened rig, trap with KLU and each corner's own trim and base codes. Those at ss, ff and ff_hot
+loop through ngspice's d_cosim on Icarus. The channel figures at tt, ss and ss_cold come from `signoff sim` runs of the
+channel bench with the shortened rig, trap with KLU and each corner's own trim and base codes. Those at ff and ff_hot
 come from `.ci/run` on a clean clone of the commit that replaced the delay line, which ran the old rig with gear and the
 typical codes at every corner. The delay figures come from that CI run too, and the ota and startup figures from the
 first CI run (those benches have not changed since).
@@ -41,11 +41,11 @@ first CI run (those benches have not changed since).
 |---|---|---|---|---|
 | measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | none yet, the run at tt needs over 60 CPU minutes | tt | bench measure |
 | supply_current | at most 0.6 mA | none yet | tt | bench measure |
-| channel_code: count at +100 mV | 11 to 13 | 12 at tt and ss_cold; 13 at ss and 12 at ff and ff_hot on the old rig | all five | bench channel |
-| channel_count: count minus prediction | at most 1 | 0 at tt and ss_cold; 1 at ss on the old rig | all five | bench channel |
-| channel_clipping: last step ratio | at least 0.9 | 0.987 (tt), 0.989 (ss_cold); 0.915 (ss) to 0.994 (ff) on the old rig | all five | bench channel |
-| channel_first_step (own row): first step over the next three | 0.9 to 1.1 | 1.0015 (tt), 1.0017 (ss_cold) | all five | bench channel |
-| channel_step (own row): mean of the first four steps over the capacitors' step | 0.95 to 1.05 | 0.9902 (tt), 0.9907 (ss_cold); not run at ss, ff and ff_hot | all five | bench channel |
+| channel_code: count at +100 mV | 11 to 13 | 12 at tt and ss_cold, 13 at ss; 12 at ff and ff_hot on the old rig | all five | bench channel |
+| channel_count: count minus prediction | at most 1 | 0 at tt and ss_cold, 1 at ss; 0 at ff and ff_hot on the old rig | all five | bench channel |
+| channel_clipping: last step ratio | at least 0.9 | 0.987 (tt), 0.989 (ss_cold), 0.915 (ss); up to 0.994 (ff) on the old rig | all five | bench channel |
+| channel_first_step (own row): first step over the next three | 0.9 to 1.1 | 1.0015 (tt), 1.0017 (ss_cold), 1.0044 (ss) | all five | bench channel |
+| channel_step (own row): mean of the first four steps over the capacitors' step | 0.95 to 1.05 | 0.9902 (tt), 0.9907 (ss_cold), 0.9847 (ss); not run at ff and ff_hot | all five | bench channel |
 | ota_gain | at least 66 dB | 40.2 (ss) to 55.6 (ff), not met | all five | bench ota |
 | ota_stability | at least 60 deg | 74.9 at every corner, the floor of the overshoot estimate (no overshoot) | all five | bench ota |
 | cmfb_startup | at most 20 mV | 1.1 (ff_hot) to 24.6 (ss_cold), not met at ss_cold | all five | bench startup |
@@ -108,10 +108,11 @@ seven other runs on the machine's eight cores.
 | Run | Options | Simulated | CPU time | CPU per us | Budget |
 |---|---|---|---|---|---|
 | channel bench at tt | trap, KLU, reltol 1e-4 | 8.78 us | 1045 s | 119 s | 12 minutes, not met |
+| channel bench at ss | trap, KLU, reltol 1e-4 | 8.94 us | 921 s | 103 s | 12 minutes, not met |
 | channel bench at ss_cold | trap, KLU, reltol 1e-4 | 8.78 us | about 1050 s (process time; the log was overwritten) | 120 s | 12 minutes, not met |
 | channel deck at tt, run directly | gear, reltol 1e-4 | 0.579 us | 46 s, stopped with 'timestep too small' | 80 s | |
 | channel deck at tt, run directly, 1 Meg from phasegen's NOR3 stack nodes to vdda | gear, reltol 1e-4 | 8.78 us | 1549 s | 176 s | |
-| measure bench at tt | trap, KLU, reltol 1e-4 | about 38 us to done at Ncal = 128, Nraw = 64 | over 3600 s, stopped by the 60-minute time-out | | 45 minutes, not met |
+| measure bench at tt | trap, KLU, reltol 1e-4 | about 38 us to done at Ncal = 128, Nraw = 64 | over 3600 s, stopped by the 60-minute time-out; a second run at 120 minutes had used 3810 s and not finished | | 45 minutes, not met |
 | delay bench, one corner (38 points) | gear, reltol 1e-4 | 38 x 0.3 us | 2430 to 2600 s | | |
 
 The gear run with the four diagnostic resistors counted 12, as trap did, and its held integrator outputs over the 13
