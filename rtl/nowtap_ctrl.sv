@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module nowtap_ctrl #(
-  parameter int WARM_CYCLES  = 32,  // CMFB settling after reset, in integrator cycles
+  parameter int WARM_CYCLES  = 8,   // CMFB settling after reset, in integrator cycles, twice the worst of the startup bench
   parameter int RESET_CYCLES = 2    // integrator reset ahead of each conversion
 ) (
   input  logic       clk,
