@@ -5,7 +5,9 @@ The plan was read against the specification before any circuit was drawn. The re
 plan by hand (headroom, range, stability and start-up at the worst corner, the controller's sequences and the CPU time of
 the longest run) and reported only faults with a failing case. A second reading of the plan added cases C1 to C3. The table
 keeps each finding with its fix and the test or run that covers it. Rows D0 to D4 come from a review of the
-binary-stage delay line that replaced the tapped line after the first CI run.
+binary-stage delay line that replaced the tapped line after the first CI run, and D5 from the coarse pre-delay that
+followed. Rows S1 to S7 and m6 to m10 come from a review of the first cut of the whole channel, checked by short runs of
+single blocks.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +174,50 @@ binary-stage delay line that replaced the tapped line after the first CI run.
      - The CMFB refreshes against the top gate of eighth-scale replicas of the half circuit at its real node voltages,
        and is preset to it during reset.
      - startup bench at every corner (cm_error_mv, warm_cycles)
+   * - S1
+     - The whole channel cost 120 to 180 CPU s per simulated microsecond, over half of each run was ramp, reset and
+       warm-up, and the 41 us measure run stopped with 'timestep too small' or ran out of time.
+     - serious
+     - The rig ramps the supply in 200 ns and releases reset at 400 ns. The controller warms up for 8 cycles (the CMFB
+       is preset in reset). The whole-channel decks run trapezoidal integration with KLU at reltol 1e-4 and stop once
+       the frame has gone out. The coarse pre-delay (D5) cuts the line's cost by about 40%. The cause of the stops is
+       not isolated (doc/failures.md).
+     - measure bench at tt (not met yet, signoff/pending), channel bench at every corner, run-time table in the README
+   * - S3
+     - At the slow corner -5 mV barely reached the threshold, and no row looked at -5 mV near 0.4 V.
+     - serious
+     - The gain of S2, and an own row for the -5 mV step with the output near 0.4 V.
+     - hold bench at every corner (hold_minus5_step)
+   * - S4
+     - A count of 11 to 13 at +100 mV passes any scale error from -10.5% to +16.4%, so no transistor figure held the
+       7% scale budget.
+     - serious
+     - Own rows for the mean step against the netlist's capacitor step (5% of the budget) and for the comparator's
+       threshold error (0.5%, from the margin).
+     - channel bench (channel_step) and threshold bench (comparator_threshold) at every corner
+   * - m6
+     - The channel bench read v0_mv 5 ns before reset release.
+     - minor
+     - v0_mv is read 35 ns after release, before the first transfer.
+     - channel bench (v0_mv)
+   * - m7
+     - Every corner ran the whole channel with the trim and base chosen at tt.
+     - minor
+     - Each corner reads its own codes from benches/trim_codes.csv, which the delay bench checks against its search.
+     - delay bench (delay_table), channel bench
+   * - m8
+     - The delay bench was biased by a stand-in mirror, and the ota and startup benches loaded idl with a diode.
+     - minor
+     - The delay bench uses the bias block, and idl is loaded by the line's trim DAC (delay_dac) in the block benches.
+     - delay, ota and startup benches
+   * - m9
+     - start_raw before any start shifted out Ncal = 0, which no reading can use.
+     - minor
+     - With no calibration stored the controller sends Ncal = 1023, the code that the code reader refuses.
+     - rtl/nowtap_ctrl.sv; model tests of the code reader; the controller's self-checking bench is not built yet
+   * - m10
+     - The measure deck's 41 us ended before the frame if Ncal + Nraw exceeded about 206.
+     - minor
+     - The stop time follows from the warm-up and the largest counts allowed (192 and 96), and the run stops once
+       done has risen.
+     - measure bench; tests/test_measure_decode.py

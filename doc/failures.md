@@ -265,3 +265,19 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Cause: the 148 cycles cost their points at the clock edges, where the step limit does not bind.
 - Fix: trapezoidal integration in the hold deck, 283 CPU s at tt, with the drift 0.06 mV and the -5 mV steps
   0.0002 mV from the gear run.
+
+## Mismatch bench read a zero reading of exactly 0 at every seed
+
+- Seen in: the first mc runs at tt (three seeds), where zero_reading_mv read 0 at every seed.
+- Cause: the model started both conversions from the transistor start value, so the calibration and the raw zero
+  conversion gave the same whole count whatever the mismatch, and the figure sat at its floor.
+- Fix: the model reads each conversion at its worst over start values spread across one step, as reset and sampling
+  noise place them, for the calibration and the raw conversion independently. The nominal tt run then read 0.068 mV,
+  one code at 128.
+
+## Mismatch and threshold benches limited to a 0.1 ns step
+
+- Seen in: the first mc run at tt, 172 CPU s for the integrator deck and 104 CPU s for the threshold deck.
+- Cause: the transient's print step of 0.1 ns is also ngspice's largest time step.
+- Fix: a 1 ns print step. The step ratio moved by 0.02%, the start value by 0.017 mV and the threshold not at all,
+  and the two decks took 95 and 39 CPU s.
