@@ -39,13 +39,20 @@ def _number(word):
     return float(match[1]) * scale[match[2]]
 
 
-def subcircuit(netlist, name):
-    """The element lines of one .subckt, continuation lines joined."""
+def subcircuit(netlist, name, seen=()):
+    """The element lines of one .subckt and of the subcircuits below it, continuation lines joined."""
     text = re.sub(r"\n\+", " ", netlist)
     match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?$(.*?)^\.ends", text)
     if not match:
         raise MeasureError(f"no .subckt {name} in the netlist")
-    return [line.strip() for line in match[1].split("\n") if line.strip() and not line.lstrip().startswith("*")]
+    lines = [line.strip() for line in match[1].split("\n") if line.strip() and not line.lstrip().startswith("*")]
+    defined = {word.lower() for word in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    for line in list(lines):
+        words = [word for word in line.split() if "=" not in word]
+        child = words[-1].lower()
+        if line[0] in "xX" and child in defined and child not in seen and child != name.lower():
+            lines += subcircuit(netlist, child, seen + (name.lower(),))
+    return lines
 
 
 def _parameters(line):

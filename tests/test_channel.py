@@ -163,3 +163,13 @@ def test_step_ratio_refuses_a_short_run_or_no_step():
         channel.step_ratio(np.array([0.0, 0.034, 0.068]), 0.034)
     with pytest.raises(channel.MeasureError):
         channel.step_ratio(np.arange(8) * 0.034, 0.0)
+
+
+def test_feedback_capacitors_are_found_below_the_integrator():
+    flat = netlist()
+    nested = flat.replace(".subckt integrator a b\n", ".subckt integrator a b\nxfb s o integrator_feedback\n.ends\n"
+                          ".subckt integrator_feedback s o\n")
+    assert channel.predicted_count(nested, tap_volts=0.0) == 128
+    halved = netlist(feedback=8).replace(".subckt integrator a b\n", ".subckt integrator a b\nxfb s o integrator_feedback\n"
+                                         ".ends\n.subckt integrator_feedback s o\n")
+    assert channel.predicted_count(halved, tap_volts=0.0) == 64
