@@ -109,8 +109,11 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   tolerance, refuses the step. A 1 Meg resistor from each of the line's NAND2 stack nodes to ground, or from each of
   phasegen's NOR3 stack nodes to vdda, let the gear run pass 1.2 us, so neither set of nodes is the cause by itself.
 - Fix: open. The whole-channel decks run trap with KLU at reltol 1e-4, which passed the channel bench at tt and
-  ss_cold, and gear passed the channel deck at tt with the phasegen resistors in place. A stop remains possible in any
-  run.
+  ss_cold, and gear passed the channel deck at tt with the phasegen resistors in place. On the merged blocks (boosted
+  OTA, coarse pre-delay, 8-cycle warm-up) the clean-clone CI run of 2d7c93a still stopped the channel bench at ss
+  (1.716 us) and the measure bench at tt (3.956 us). A 100 ps step limit carried the ss channel deck through, at
+  65,691 time points and 994 CPU s against 30,294 points and 555 s unlimited at ss_cold, so the channel deck keeps it.
+  The measure deck would need about 140 CPU minutes at that limit, so it stays open.
 
 ## Channel and measure benches over their CPU budgets
 
