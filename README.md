@@ -31,54 +31,55 @@ and base that the delay bench's search chooses at each corner.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). The whole channel runs with the controller in the
-loop through ngspice's d_cosim on Icarus. The figures in this table are being renewed on the gain-boosted OTA and the
-coarse pre-delay; rows without a CI run named below come from `signoff sim` runs of each bench at each corner.
+Every figure below comes from the schematic (no block is drawn yet), from one `.ci/run` on a clean clone of commit
+b8c34f7 with an empty HOME, which ended with SIGNOFF OPEN. The whole channel runs with the controller in the loop
+through ngspice's d_cosim on Icarus.
 
-| Row | Limit | Figure | Corners | Run |
+| Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
-| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | none yet, the run at tt needs over 60 CPU minutes | tt | bench measure |
-| supply_current | at most 0.6 mA | none yet | tt | bench measure |
-| channel_code: count at +100 mV | 11 to 13 | 12, and 13 at ss | all five | bench channel |
-| channel_count: count minus prediction | at most 1 | 0, and 1 at ss | all five | bench channel |
-| channel_clipping: last step ratio | at least 0.9 | 0.915 (ss) to 0.994 (ff) | all five | bench channel |
-| channel_first_step (own row): first step over the next three | 0.9 to 1.1 | 1.0010 (ff) to 1.0035 (ss) | all five | bench channel |
-| ota_gain | at least 66 dB | 70.6 (ss) to 85.4 (ff), at 0.2 V per side | all five | bench ota |
-| ota_stability | at least 60 deg | 62.9 (ff) to 68.8 (ss_cold), worst of the differential, common-mode, CMFB and booster loops in transfer and hold | all five | bench ota |
-| cmfb_startup | at most 20 mV | 0.81 (tt) to 6.3 (ss_cold) | all five | bench startup |
-| hold_sum_cm_drift (own row): summing-node common mode over 130 zero-input cycles | at most 20 mV | 1.3 (ss_cold) to 11.3 (ff_hot) | all five | bench hold |
-| hold_minus5_step (own row): -5 mV step near 0.4 V over the first | at least 0.5 | 0.987 (ss) to 1.003 (ff) | all five | bench hold |
-| cmfb_warmup (own row): cycles until the common mode settles in reset | at most 24 | 1, and 4 at ss_cold | all five | bench startup |
-| delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.918 (ss) to 1.086 (ff) | all five | bench delay |
-| delay_monotonic | 1 | 1 | all five | bench delay |
-| delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.003 (ff_hot) to 0.478 (ff) | all five | bench delay |
-| delay_table (own row): search equals benches/trim_codes.csv | 1 | 1 | all five | bench delay |
+| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | none, the run stopped with 'timestep too small' at 3.96 us, not met | tt | measure |
+| supply_current | at most 0.6 mA | none (same run), not met | tt | measure |
+| channel_code: count at +100 mV | 11 to 13 | 12 at every corner | all five | channel |
+| channel_count: count minus prediction | at most 1 | 0 at every corner | all five | channel |
+| channel_clipping: last step ratio | at least 0.9 | 0.9995 (ss) to 1.0001 (ff) | all five | channel |
+| channel_first_step (own row): first step over the next three | 0.9 to 1.1 | 0.9994 (ss) to 1.0005 (ff_hot) | all five | channel |
+| channel_step (own row): mean of four steps over the capacitor step | 0.95 to 1.05 | 0.9975 (ss) to 0.9980 (ff) | all five | channel |
+| ota_gain | at least 66 dB | 70.6 (ss) to 85.4 (ff), at 0.2 V per side | all five | ota |
+| ota_stability | at least 60 deg | 62.9 (ff) to 68.8 (ss_cold), the worst of the differential, common-mode, CMFB and booster loops in transfer and hold | all five | ota |
+| cmfb_startup | at most 20 mV | 0.81 (tt) to 6.34 (ss_cold) | all five | startup |
+| cmfb_warmup (own row): cycles until the common mode settles in reset | at most 24 | 1, and 4 at ss_cold | all five | startup |
+| hold_sum_cm_drift (own row): summing-node common mode over 130 zero-input cycles | at most 20 mV | 1.27 (ss_cold) to 11.3 (ff_hot) | all five | hold |
+| hold_minus5_step (own row): -5 mV step near 0.4 V over the first | at least 0.5 | 0.987 (ss) to 1.003 (ff) | all five | hold |
+| comparator_threshold (own row): threshold minus refp - refn | at most 2 mV | 0.061 (ss) to 0.312 (ff) | all five | threshold |
+| delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.913 (tt) to 1.098 (tt) | all five | delay |
+| delay_monotonic | 1 | 1 | all five | delay |
+| delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.071 (ff_hot) to 0.397 (ss) | all five | delay |
+| delay_table (own row): search equals benches/trim_codes.csv | 1 | 1 | all five | delay |
+| mc_zero: zero-input reading, 20 seeds | at most 0.5 mV | 0 to 0.094 | tt | mc |
+| mc_10mv: 10 mV reading minus 10 mV, 20 seeds | at most 1 mV | 0.191 to 0.393 | tt | mc |
+| mc_raw_offset (stretch): offset before calibration | reported | -2.19 to +1.04 mV | tt | mc |
+| zero_residual (stretch) | at most 0.15 mV | 0.094 at worst | tt | mc |
+| core_gain (drawn core) | at least 66 dB | 70.6 (ss) to 85.4 (ff) on the schematic core, no layout yet | all five | ota in signoff/nowtap_core.toml |
 
-The first step at tap code 0 is within 0.4% of the next three at every corner, so no transfer is lost at reset release.
-The start value after release (v0_mv, read 35 ns after int_reset falls, before the first transfer) is -0.005 mV at tt
-and -0.002 mV at ss_cold.
+The mc figures come from the model's conversion equations fed with each seed's integrator steps, start values, OTA gain
+and comparator threshold from transistor runs. Each reading is taken at its worst over start values spread across one
+integrator step, because reset and sampling noise set where the threshold falls between two steps. The start value
+after release (v0_mv, read 35 ns after int_reset falls) is within 0.003 mV of zero at every corner without mismatch.
+The OTA draws 168 uA (ss_cold) to 185 uA (ff_hot) in the ota bench, against its 200 uA budget.
 
-The trim search chose these codes, which benches/trim_codes.csv keeps for the whole-channel benches:
+The trim search chose these codes (benches/trim_codes.csv):
 
 | Corner | trim | base | step_min (ns) | step_max (ns) | code 0 (ns) | code 31 (ns) |
 |---|---|---|---|---|---|---|
-| tt | 6 | 3 | 0.929 | 1.066 | -0.415 | 30.235 |
-| ss | 7 | 2 | 0.918 | 1.036 | -0.446 | 30.217 |
-| ss_cold | 12 | 2 | 0.928 | 1.070 | -0.280 | 31.040 |
-| ff | 4 | 3 | 0.970 | 1.086 | -0.488 | 31.149 |
-| ff_hot | 4 | 5 | 0.958 | 1.054 | 0.003 | 30.617 |
-
-Code 0 lies within 0.1 step of half a step from s0 at tt, ss and ff, because base moves it by whole taps. The fine
-pre-delay had chosen base 3 or 4 at every corner, and the coarse one spreads the choice from 2 to 5.
-
-The delay bench's instants at tt (trim 6, base 3) were checked against a run at reltol 1e-5 with a 10 ps step limit.
-In a four-strobe run at the bench's settings codes 0, 15, 16 and 31 read 8.7 ps early to 29.6 ps late, and the same
-codes in the bench's own 32-code sweep read 43.5 ps early (code 31) to 33.2 ps late (code 16). The step from code 15
-to 16, which sets step_max at tt, reads 1.066 ns in the sweep against 1.007 ns in the reference.
+| tt | 6 | 3 | 0.913 | 1.098 | -0.339 | 30.364 |
+| ss | 7 | 2 | 0.924 | 1.046 | -0.394 | 30.342 |
+| ss_cold | 12 | 2 | 0.939 | 1.065 | -0.212 | 31.166 |
+| ff | 5 | 4 | 0.951 | 1.030 | -0.127 | 30.475 |
+| ff_hot | 4 | 5 | 0.954 | 1.057 | +0.070 | 30.724 |
 
 The channel's prediction is still the closed-form count from the capacitors and the pedestal divider in the simulated
-netlist, n (Cs Vin + Cp Vped) / Cf reaching 0.4 V, because the Python model is not built yet. Rows that are not met, and
-every part that is not built yet, are listed in signoff/pending, which CI prints.
+netlist, n (Cs Vin + Cp Vped) / Cf reaching 0.4 V. The model bench at each corner is not built yet. Rows that are not
+met, and every part that is not built yet, are listed in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -114,38 +115,28 @@ failed is on the pending list.
 
 The whole-channel decks (channel and measure) run trapezoidal integration with KLU at reltol 1e-4 through a
 deck-level `.options` line, and every other bench keeps gear at reltol 1e-4. The rig ramps the supply in 200 ns and
-releases reset at 400 ns. The controller's warm-up stays at 32 cycles, because the CMFB needs them at ss_cold (below).
-Each deck stops when done rises, and its stop time covers the largest codes it accepts (Ncal up to 192 and Nraw up to
-96 in the measure deck, a count of 20 in the channel deck). CPU times are ngspice's (`rusage all`), taken with four to
-seven other runs on the machine's eight cores.
+releases reset at 400 ns, and the controller warms up for 8 integrator cycles, twice the 4 that the startup bench
+needs at ss_cold now that the CMFB is preset during reset. Each whole-channel deck stops once the frame has gone out.
+The channel deck also limits its step to 100 ps, which carries it past the 'timestep too small' stop that it met at ss
+without a limit (doc/failures.md). CPU times are ngspice's (`rusage all`) from the clean-clone CI run of b8c34f7, with
+eight runs sharing the machine's eight cores most of the time.
 
 | Run | Options | Simulated | CPU time | CPU per us | Budget |
 |---|---|---|---|---|---|
-| channel bench at tt | trap, KLU, reltol 1e-4 | 8.78 us | 1045 s | 119 s | 12 minutes, not met |
-| channel bench at ss | trap, KLU, reltol 1e-4 | 8.94 us | 921 s | 103 s | 12 minutes, not met |
-| channel bench at ss_cold | trap, KLU, reltol 1e-4 | 8.78 us | about 1050 s (process time; the log was overwritten) | 120 s | 12 minutes, not met |
-| channel deck at tt, run directly | gear, reltol 1e-4 | 0.579 us | 46 s, stopped with 'timestep too small' | 80 s | |
-| channel deck at tt, run directly, 1 Meg from phasegen's NOR3 stack nodes to vdda | gear, reltol 1e-4 | 8.78 us | 1549 s | 176 s | |
-| measure bench at tt | trap, KLU, reltol 1e-4 | about 38 us to done at Ncal = 128, Nraw = 64 | over 3600 s, stopped by the 60-minute time-out; a second run at 120 minutes had used 3810 s and not finished | | 45 minutes, not met |
-| delay bench, one corner (38 points) | gear, reltol 1e-4 | 38 x 0.3 us | 2430 to 2600 s | | |
+| measure bench at tt | trap, KLU, reltol 1e-4 | stopped at 3.96 us of about 35 us | 405 s | 102 s | 45 minutes, no figure |
+| channel bench, each corner | trap, KLU, reltol 1e-4, 100 ps limit | 4.94 us | 822 (ss) to 967 s (ff), 65,691 to 71,336 points | 166 to 196 s | 12 minutes, not met |
+| channel bench at ss_cold, run 2d7c93a without the limit | trap, KLU, reltol 1e-4 | 4.94 us | 555 s, 30,294 points | 112 s | 12 minutes |
+| delay bench, each corner (search and 32 codes) | gear, reltol 1e-4, 0.25 ns limit | two transients | 674 (ss) to 756 s (ss_cold) | | 10 minutes, not met |
+| ota bench, each corner | gear, reltol 1e-4 | transient and AC copies | 76 to 97 s | | 3 minutes |
+| startup bench, each corner | gear, reltol 1e-4 | 32 cycles after the ramp | 97 to 125 s | | 3 minutes |
+| hold bench, each corner | trap, reltol 1e-4 | 163 cycles | 299 (ss) to 395 s (ff) | | 5 minutes, not met at tt, ss_cold, ff and ff_hot |
+| threshold bench, each corner | gear, reltol 1e-4 | 64 comparator cycles | 49 to 60 s | | 2 minutes |
+| mc bench, each seed | gear, reltol 1e-4 | integrator 29 cycles and threshold 48 cycles | about 80 and 40 s | | 2 minutes |
 
-The gear run with the four diagnostic resistors counted 12, as trap did, and its held integrator outputs over the 13
-cycles from release differed from the trap run's by at most 0.006 mV (start value -0.007 mV against -0.005 mV), so
-trap with KLU stands in for gear on the whole channel. It took 1.48 times the CPU of trap.
-
-The channel bench has 40 minutes at each corner and the measure bench 120 in signoff/nowtap.toml, the measured time
-with a margin for a loaded CI machine. Neither meets its CPU budget while the warm-up is 32 cycles, which is 58%
-of the channel run.
-
-### Warm-up
-
-A derived startup deck (integrator and bias only, 100 ns supply ramp, phases from 200 ns, int_reset held) printed the
-output common-mode error during ck_eval of each cycle. The warm-up must leave it within 0.5 mV of its settled value.
-
-| Corner | Error after 8 cycles | 16 cycles | 24 cycles | 32 cycles | 40 cycles | Cycles needed |
-|---|---|---|---|---|---|---|
-| tt | -28.9 mV | -11.0 mV | -10.6 mV | -10.5 mV | -10.6 mV | 16 |
-| ss_cold | -108.4 mV | -40.0 mV | -26.3 mV | -23.8 mV | -23.4 mV | 32 |
+The channel deck with trap and KLU counted 12 where the gear deck with four diagnostic 1 Meg resistors on phasegen's NOR3
+stack nodes did, and their held integrator outputs over 13 cycles differed by at most 0.006 mV, so trap with KLU stands
+in for gear on the whole channel at 1.48 times less CPU. The whole `.ci/run` of b8c34f7 took 2186 s (36 minutes) of
+wall time on eight cores, against the 30-minute aim, and ended with SIGNOFF OPEN for both configurations.
 
 ## Repository
 

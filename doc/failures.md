@@ -113,7 +113,7 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   OTA, coarse pre-delay, 8-cycle warm-up) the clean-clone CI run of 2d7c93a still stopped the channel bench at ss
   (1.716 us) and the measure bench at tt (3.956 us). A 100 ps step limit carried the ss channel deck through, at
   65,691 time points and 994 CPU s against 30,294 points and 555 s unlimited at ss_cold, so the channel deck keeps it.
-  The measure deck would need about 140 CPU minutes at that limit, so it stays open.
+  The measure deck would need about 105 CPU minutes at that limit, so it stays open.
 
 ## Channel and measure benches over their CPU budgets
 
