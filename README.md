@@ -8,7 +8,10 @@ The channel integrates to a threshold. Every fourth core clock a bottom-plate-sa
 quiet reference, and a fully differential switched-capacitor integrator adds that charge and a pedestal worth 10 mV. The
 controller counts integrator cycles until a StrongARM comparator sees the output cross 0.4 V differential. A calibration
 conversion with the inputs shorted gives Ncal, the raw conversion gives Nraw, and the reading is
-1.28 V x (1/Nraw - 1/Ncal). A 10 mV input gives Nraw = 64 against Ncal = 128.
+1.28 V x (1/Nraw - 1/Ncal). A 10 mV input gives Nraw = 64 against Ncal = 128. A start_raw request reuses the
+stored Ncal, and before any calibration it sends Ncal = 1023, the overflow code, which the code reader (`make read`) refuses like a garbled or zero
+code. After reset the controller runs the phases with the integrator held for 8 cycles while the CMFB, preset to its
+replica reference, settles.
 
 The sampling instant is the falling edge of phi1e, set by a strobe that leaves on the falling clock edge 20 ns ahead of
 s0 and runs through a current-starved delay line. The line has a pre-delay of three coarse taps (each the fine tap
