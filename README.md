@@ -80,6 +80,19 @@ The trim search chose these codes (benches/trim_codes.csv):
 | ff | 5 | 4 | 0.951 | 1.030 | -0.127 | 30.475 |
 | ff_hot | 4 | 5 | 0.954 | 1.057 | +0.070 | 30.724 |
 
+### Crossings
+
+`make crossings` ran the ota, startup, hold and threshold benches once on the same blocks (commit b8c34f7, outside CI),
+with the passives at the other extreme from the transistors, at 1.08 V and both ends of the temperature range. Every
+row that those benches feed was met.
+
+| Crossing | dc_gain_db | pm_deg | cm_error_mv | sum_cm_drift_mv | minus5_step_ratio | threshold_error_mv |
+|---|---|---|---|---|---|---|
+| ss devices, bcs passives, -40 C | 82.8 | 67.2 | 4.60 | 0.61 | 0.995 | 0.062 |
+| ss devices, bcs passives, 105 C | 70.6 | 66.0 | 0.64 | 5.12 | 0.988 | 0.061 |
+| ff devices, wcs passives, -40 C | 82.7 | 67.1 | 0.54 | 4.19 | 0.999 | 0.188 |
+| ff devices, wcs passives, 105 C | 69.9 | 67.7 | 0.80 | 6.68 | 0.991 | 0.061 |
+
 The channel's prediction is still the closed-form count from the capacitors and the pedestal divider in the simulated
 netlist, n (Cs Vin + Cp Vped) / Cf reaching 0.4 V. The model bench at each corner is not built yet. Rows that are not
 met, and every part that is not built yet, are listed in signoff/pending, which CI prints.
