@@ -124,8 +124,10 @@ Other targets:
 
 The project needs `signoff`, the sign-off command installed on the build machines (`signoff help`). It judges every row
 of signoff/nowtap.limits.toml, an exact copy of the locked specification rows, over the corners and the benches that
-signoff/nowtap.toml names. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
-failed is on the pending list.
+signoff/nowtap.toml names, and signoff/nowtap_core.toml holds the drawn integrator core to its own locked row
+(signoff/nowtap_core.limits.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+all that failed is on the pending list. The planted faults are [[fault]] entries in the configurations, with their
+patches in tests/faults/.
 
 ## Run times
 
