@@ -145,6 +145,15 @@ single blocks.
        vdda. The delay bench measures many strobes per transient, biased by the bias block and loading phasegen with
        the front end, and its search result is kept in benches/trim_codes.csv.
      - delay bench at every corner (delay_* rows, delay_table) and its cost check (DELAY_TRIM_COST)
+   * - S1
+     - The whole channel cost 120 to 180 CPU s per simulated microsecond, over half of each run was ramp, reset and
+       warm-up, and the 41 us measure run stopped with 'timestep too small' or ran out of time.
+     - serious
+     - The rig ramps the supply in 200 ns and releases reset at 400 ns. The controller warms up for 8 cycles (the CMFB
+       is preset in reset). The whole-channel decks run trapezoidal integration with KLU at reltol 1e-4 and stop once
+       the frame has gone out. The coarse pre-delay (D5) cuts the line's cost by about 40%. The cause of the stops is
+       not isolated (doc/failures.md).
+     - measure bench at tt (not met yet, signoff/pending), channel bench at every corner, run-time table in the README
    * - S2
      - Four stacked saturation voltages left 0.28 V of the 1.08 V supply for 0.4 V of swing per side, so the plain
        folded cascode gave 52 dB at tt and 40 dB at ss.
@@ -152,6 +161,18 @@ single blocks.
      - Both cascodes gain-boosted. The fold nodes sit at 5/24, the PMOS cascode sources at 19/24 and the output common
        mode at 1/2 of the supply, from the bias block's divider.
      - ota bench at every corner (dc_gain_db at zero and at 0.2 V per side)
+   * - S3
+     - At the slow corner -5 mV barely reached the threshold, and no row looked at -5 mV near 0.4 V.
+     - serious
+     - The gain of S2, and an own row for the -5 mV step with the output near 0.4 V.
+     - hold bench at every corner (hold_minus5_step)
+   * - S4
+     - A count of 11 to 13 at +100 mV passes any scale error from -10.5% to +16.4%, so no transistor figure held the
+       7% scale budget.
+     - serious
+     - Own rows for the mean step against the netlist's capacitor step (5% of the budget) and for the comparator's
+       threshold error (0.5%, from the margin).
+     - channel bench (channel_step) and threshold bench (comparator_threshold) at every corner
    * - S5
      - Shorted bottom plates in phi2 gave the summing nodes no common-mode reference, and switch charge walked them up
        by 86 mV over a calibration at ss_cold.
@@ -174,27 +195,6 @@ single blocks.
      - The CMFB refreshes against the top gate of eighth-scale replicas of the half circuit at its real node voltages,
        and is preset to it during reset.
      - startup bench at every corner (cm_error_mv, warm_cycles)
-   * - S1
-     - The whole channel cost 120 to 180 CPU s per simulated microsecond, over half of each run was ramp, reset and
-       warm-up, and the 41 us measure run stopped with 'timestep too small' or ran out of time.
-     - serious
-     - The rig ramps the supply in 200 ns and releases reset at 400 ns. The controller warms up for 8 cycles (the CMFB
-       is preset in reset). The whole-channel decks run trapezoidal integration with KLU at reltol 1e-4 and stop once
-       the frame has gone out. The coarse pre-delay (D5) cuts the line's cost by about 40%. The cause of the stops is
-       not isolated (doc/failures.md).
-     - measure bench at tt (not met yet, signoff/pending), channel bench at every corner, run-time table in the README
-   * - S3
-     - At the slow corner -5 mV barely reached the threshold, and no row looked at -5 mV near 0.4 V.
-     - serious
-     - The gain of S2, and an own row for the -5 mV step with the output near 0.4 V.
-     - hold bench at every corner (hold_minus5_step)
-   * - S4
-     - A count of 11 to 13 at +100 mV passes any scale error from -10.5% to +16.4%, so no transistor figure held the
-       7% scale budget.
-     - serious
-     - Own rows for the mean step against the netlist's capacitor step (5% of the budget) and for the comparator's
-       threshold error (0.5%, from the margin).
-     - channel bench (channel_step) and threshold bench (comparator_threshold) at every corner
    * - m6
      - The channel bench read v0_mv 5 ns before reset release.
      - minor
