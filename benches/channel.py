@@ -241,14 +241,20 @@ def simulate(folder, header, netlist, corner, supply):
                                                    stdcells=os.path.expandvars(STDCELLS), trim=trim, base=base,
                                                    count_max=COUNT_MAX, cycles=cycles, half_supply=supply / 2,
                                                    low_supply=supply / 10))
-    log = folder / "channel.log"
+    run_ngspice(folder, "channel")
+    return read_columns(folder / "channel.txt", VECTORS)
+
+
+def run_ngspice(folder, name):
+    """Runs folder/name.sp and returns its log, refusing any error or stop that ngspice reports."""
+    log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     trouble = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
     if done.returncode or trouble:
-        raise MeasureError(f"ngspice failed (exit {done.returncode}): {trouble[:2]}; see {log}")
-    return read_columns(folder / "channel.txt", VECTORS)
+        raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}): {trouble[:2]}; see {log}")
+    return text
 
 
 def main():

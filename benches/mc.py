@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from channel import MeasureError, read_columns  # noqa: E402
+from channel import MeasureError, read_columns, run_ngspice  # noqa: E402
 from model.conversion import Channel, CodeError, worst_reading_error  # noqa: E402
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -155,15 +154,11 @@ def threshold_deck(header, netlist):
 
 def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    trouble = [line for line in output.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
-    if done.returncode or trouble:
-        raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}): {trouble[:2]}; see {log}")
+    output = run_ngspice(folder, name)
     cpu = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", output)
-    return output, float(cpu[-1]) if cpu else float("nan")
+    if not cpu:
+        raise MeasureError(f"{name} printed no analysis time")
+    return output, float(cpu[-1])
 
 
 def main():
