@@ -3,7 +3,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/nowtap_ctrl.vvp
 RTL := rtl/nowtap_ctrl.sv benches/cosim/nowtap_ctrl_cosim.sv
 
-.PHONY: all rtl typ corners crossings test unit signoff mc read wave
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+GDS := build/layout/integrator.gds
+SCHEMATIC := spice/integrator.spice spice/frontend.spice spice/ota.spice
+
+.PHONY: all rtl layout png typ corners crossings test unit signoff mc read wave
 
 all: rtl
 
@@ -12,6 +17,17 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# Integrator core, drawn from its schematic
+layout: $(GDS)
+
+$(GDS): layout/integrator.py $(SCHEMATIC)
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -rd out=$@ -r layout/integrator.py
+
+# The committed picture of the core
+png: layout/integrator.py $(SCHEMATIC)
+	$(KLAYOUT) -rd out=$(GDS) -rd png=doc/integrator_layout.png -r layout/integrator.py
 
 # Whole channel at typical, +100 mV raw conversion
 typ: rtl
@@ -29,7 +45,7 @@ unit:
 	python3 -m pytest -q tests
 
 # Every configuration, the whole channel first because its measure bench is the longest run
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

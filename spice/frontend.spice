@@ -53,23 +53,4 @@ xmnpedn pedn phi1 pedlo vssa sg13_lv_nmos w=1u l=0.13u
 xmppedn pedn phi1_b pedlo vdda sg13_lv_pmos w=2u l=0.13u
 xmnpedsh pedp phi2 pedn vssa sg13_lv_nmos w=1u l=0.13u
 xmppedsh pedp phi2_b pedn vdda sg13_lv_pmos w=2u l=0.13u
-
-* ESTIMATED WIRE LOADS
-cw_inp inp vssa 3f
-cw_inn inn vssa 3f
-cw_botp botp vssa 3f
-cw_botn botn vssa 3f
-cw_topp topp vssa 3f
-cw_topn topn vssa 3f
-cw_pedp pedp vssa 3f
-cw_pedn pedn vssa 3f
-cw_pedhi pedhi vssa 3f
-cw_pedlo pedlo vssa 3f
-cw_cal_b cal_b vssa 3f
-cw_phi1e phi1e vssa 15f
-cw_phi1e_b phi1e_b vssa 15f
-cw_phi1 phi1 vssa 15f
-cw_phi1_b phi1_b vssa 15f
-cw_phi2 phi2 vssa 15f
-cw_phi2_b phi2_b vssa 15f
 .ends frontend

@@ -50,12 +50,4 @@ xmrsumn sumn int_reset vcmi vssa sg13_lv_nmos w=1u l=0.13u
 * Output short uses L = 0.5 um because short devices sit in weak inversion near 0.5 V at ss cold.
 xmrshn outp int_reset outn vssa sg13_lv_nmos w=16u l=0.5u ng=2
 xmrshp outp int_reset_b outn vdda sg13_lv_pmos w=32u l=0.5u ng=4
-
-* ESTIMATED WIRE LOADS
-cw_sump sump vssa 5f
-cw_sumn sumn vssa 5f
-cw_outp outp vssa 20f
-cw_outn outn vssa 20f
-cw_int_reset int_reset vssa 15f
-cw_int_reset_b int_reset_b vssa 15f
 .ends integrator_feedback

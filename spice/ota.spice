@@ -50,21 +50,6 @@ xmrnn vref gncn rfn vssa sg13_lv_nmos w=2.5u l=0.5u
 xmrcn vref gpcn rsn vdda sg13_lv_pmos w=3.75u l=0.5u
 xmron rsn vref vdda vdda sg13_lv_pmos w=2u l=1u
 xcvref vref vdda cap_cmim w=12u l=12u  ; holds vref against the refresh kick
-
-* ESTIMATED WIRE LOADS
-cw_tail tail vssa 3f
-cw_foldp foldp vssa 3f
-cw_foldn foldn vssa 3f
-cw_srcp srcp vssa 3f
-cw_srcn srcn vssa 3f
-cw_gncp gncp vssa 3f
-cw_gncn gncn vssa 3f
-cw_gpcp gpcp vssa 3f
-cw_gpcn gpcn vssa 3f
-cw_cmfb cmfb vssa 3f
-cw_vref vref vssa 3f
-cw_outp outp vssa 10f
-cw_outn outn vssa 10f
 .ends ota_core
 
 
@@ -81,13 +66,6 @@ xmo2 out d2 vssa vssa sg13_lv_nmos w=0.6u l=0.3u
 xmpd m1 m1 vdda vdda sg13_lv_pmos w=1.2u l=0.3u
 xmpo out m1 vdda vdda sg13_lv_pmos w=1.2u l=0.3u
 xcc out vssa cap_cmim w=7.2u l=7.2u  ; 80 fF, 60 deg in the booster loop at ff and -40 C
-
-* ESTIMATED WIRE LOADS
-cw_tail tail vssa 2f
-cw_d1 d1 vssa 2f
-cw_d2 d2 vssa 2f
-cw_m1 m1 vssa 2f
-cw_out out vssa 3f
 .ends ota_boost_n
 
 
@@ -104,13 +82,6 @@ xmo2 out d2 vdda vdda sg13_lv_pmos w=1.2u l=0.3u
 xmnd m1 m1 vssa vssa sg13_lv_nmos w=0.6u l=0.3u
 xmno out m1 vssa vssa sg13_lv_nmos w=0.6u l=0.3u
 xcc out vssa cap_cmim w=5.72u l=5.72u  ; 50 fF, 60 deg in the booster loop at ff and -40 C
-
-* ESTIMATED WIRE LOADS
-cw_tail tail vssa 2f
-cw_d1 d1 vssa 2f
-cw_d2 d2 vssa 2f
-cw_m1 m1 vssa 2f
-cw_out out vssa 3f
 .ends ota_boost_p
 
 
@@ -150,17 +121,4 @@ xnpp outp int_reset vcmo vssa sg13_lv_nmos w=1u l=0.5u
 xppp outp int_reset_b vcmo vdda sg13_lv_pmos w=2u l=0.5u
 xnpn outn int_reset vcmo vssa sg13_lv_nmos w=1u l=0.5u
 xppn outn int_reset_b vcmo vdda sg13_lv_pmos w=2u l=0.5u
-
-* ESTIMATED WIRE LOADS
-cw_cmfb cmfb vssa 3f
-cw_csop csop vssa 2f
-cw_cscp cscp vssa 2f
-cw_cson cson vssa 2f
-cw_cscn cscn vssa 2f
-cw_phi1 phi1 vssa 5f
-cw_phi1_b phi1_b vssa 5f
-cw_phi2 phi2 vssa 5f
-cw_phi2_b phi2_b vssa 5f
-cw_int_reset int_reset vssa 5f
-cw_int_reset_b int_reset_b vssa 5f
 .ends ota_cmfb
