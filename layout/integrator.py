@@ -21,20 +21,19 @@ LAYERS = {
 }
 
 # RULES
-VIA = 0.19          # Via1 to Via4
-WIRE = 0.2          # stubs, tracks and trunks of signals
-POWER = 1.0         # tracks and trunks of vdda and vssa
-SHIELD = 0.4        # vssa tracks between partner pairs
-SENSITIVE_GAP = 1.5 # beside the trunks of sensitive nets
+VIA = 0.19              # Via1 to Via4
+WIRE = 0.2              # stubs, tracks and trunks of signals
+POWER = 1.0             # tracks and trunks of vdda and vssa
+SHIELD = 0.4            # vssa tracks between partner pairs
+GAP = 0.3               # between tracks, trunks and track ends
+SENSITIVE_GAP = 1.5     # beside the trunks of sensitive nets
 SENSITIVE_SPACE = 0.8   # beside the tracks of sensitive nets
-GAP = 0.3           # between tracks, trunks and track ends
-TAP_GAP = 0.6       # device Activ to its own tap
-SAME_WELL = 0.8     # between elements that share a well or the substrate
-OTHER_WELL = 2.0    # between elements in different wells
+TAP_GAP = 0.6           # device Activ to its own tap
+SAME_WELL = 0.8         # between elements that share a well or the substrate
+OTHER_WELL = 2.0        # between elements in different wells
 POWER_NETS = ("vdda", "vssa")
 
 
-# SCHEMATIC
 def fail(message):
     # KLayout ends a script quietly with status 0 on SystemExit, so errors leave through os._exit.
     sys.stderr.write("integrator.py: %s\n" % message)
@@ -42,6 +41,7 @@ def fail(message):
     os._exit(1)
 
 
+# SCHEMATIC
 def read_subckts(paths):
     subckts = {}
     current = None
@@ -166,8 +166,8 @@ def shapes_of(layout, cell, spec):
     return sorted((poly.bbox().to_dtype(layout.dbu) for poly in region.each()), key=lambda box: box.left)
 
 
-def um(text):
-    return "%gu" % round(text, 4)
+def um(microns):
+    return "%gu" % round(microns, 4)
 
 
 # ELEMENTS
@@ -472,7 +472,7 @@ class Channel:
     def nets(self):
         return {pin[0] for pin in self.pins}
 
-    def pack(self, trunk_x, partners):
+    def pack(self, trunk_x, partners, turns):
         spans = {}
         for net, x, _y, _below in self.pins:
             low, high = spans.get(net, (x, x))
@@ -496,13 +496,26 @@ class Channel:
                 if spans[first][1] + 0.6 + GAP < spans[second][0]:
                     shared.append([first, second])
                 else:
-                    nested.append((first, second))
+                    # Stubs from below cross only the tracks under their own, so the side that sits below the
+                    # shield is chosen to even out, over all channels, the crossings that each side collects.
+                    plus = net if positive(net) else other
+                    weight = sum(-1 if pin[3] else 1 for pin in self.pins if pin[0] == plus)
+                    running = turns.get(plus, 0)
+                    below = abs(running + weight) <= abs(running - weight)
+                    turns[plus] = running + (weight if below else -weight)
+                    minus = other if plus == net else net
+                    nested.append((plus, minus) if below else (minus, plus))
             else:
                 done.add(net)
                 singles.append(net)
 
-        def track(names, width=WIRE, shield=False):
-            return {"width": width, "shield": shield, "nets": [(name, spans[name][0], spans[name][1]) for name in names]}
+        def track(names, width=WIRE):
+            return {"width": width, "shield": False, "nets": [(name, spans[name][0], spans[name][1]) for name in names]}
+
+        def shield(names):
+            low = min([spans[name][0] for name in names] + [trunk_x["vssa"]])
+            high = max([spans[name][1] for name in names] + [trunk_x["vssa"]])
+            return {"width": SHIELD, "shield": True, "nets": [("vssa", low, high)]}
 
         lanes = []
         for net in sorted((net for net in singles if net not in POWER_NETS), key=lambda name: (spans[name], name)):
@@ -513,7 +526,12 @@ class Channel:
                     break
             else:
                 lanes.append(track([net]))
-        lanes += [track(pair) for pair in shared]
+        # Shared lanes of sensitive pairs go last, each behind a shield.
+        shared.sort(key=lambda pair: (-rank(pair[0], spans), pair[0]))
+        for pair in shared:
+            if rank(pair[0], spans) < len(SENSITIVE):
+                lanes.append(shield(pair))
+            lanes.append(track(pair))
         power = [net for net in singles if net in POWER_NETS]
         if nested:
             # Overlapping partners nest around a vssa shield, the most sensitive pair innermost.
@@ -524,11 +542,11 @@ class Channel:
             spans["vssa"] = (low, high)
             # Each pair also gets a narrow vssa shield on its outer side, so no two pairs couple.
             nested.sort(key=lambda pair: (rank(pair[0], spans), pair[0]), reverse=True)
-            for first, _second in nested:
-                lanes += [track(["vssa"], SHIELD, True), track([first])]
+            for first, second in nested:
+                lanes += [shield([first, second]), track([first])]
             lanes.append(track(["vssa"], POWER))
-            for _first, second in reversed(nested):
-                lanes += [track([second]), track(["vssa"], SHIELD, True)]
+            for first, second in reversed(nested):
+                lanes += [track([second]), shield([first, second])]
         lanes += [track([net], POWER) for net in power]
         for lane in lanes:
             sensitive = any(rank(name, spans) < len(SENSITIVE) for name, _low, _high in lane["nets"])
@@ -566,11 +584,14 @@ class Channel:
 
 # PLAN
 # Transistor and capacitor rows from the bottom up: (kind, positive half, negative half), each half from the
-# spine outwards. A name with "#k" is unit k of a device drawn as parallel units.
+# spine outwards. A name with "#k" is unit k of a device drawn as parallel units, and a trailing "~" exchanges
+# the unit's drain and source, so that a switch between the two sides is drawn as a mirror pair.
 UNITS = {
     "xota.xcore.xminp": (4, 2), "xota.xcore.xminn": (4, 2),
     "xota.xcore.xmsinkp": (8, 3), "xota.xcore.xmsinkn": (8, 3),
     "xota.xcore.xmtail": (2, 8),
+    "xfb.xmrshn": (2, 1), "xfb.xmrshp": (2, 2),
+    "xfront.xmnpedsh": (2, 1), "xfront.xmppedsh": (2, 1),
 }
 FRONT = "xfront."
 CORE = "xota.xcore."
@@ -621,18 +642,18 @@ STACK = [
     ("mos", names(BNP, ["xmt", "xm1", "xm2", "xmpd", "xmpo"]) + names(BPP, ["xmd1", "xmd2", "xmo1", "xmo2"]),
             names(BNN, ["xmt", "xm1", "xm2", "xmpd", "xmpo"]) + names(BPN, ["xmd1", "xmd2", "xmo1", "xmo2"])),
 ] + sink_rows() + [
-    ("mos", names(CORE, ["xmncp", "xmrnp", "xmrsp"]) + ["xfb.xmrshn"], names(CORE, ["xmncn", "xmrnn", "xmrsn"])),
+    ("mos", names(CORE, ["xmncp", "xmrnp", "xmrsp"]) + ["xfb.xmrshn#0"], names(CORE, ["xmncn", "xmrnn", "xmrsn"]) + ["xfb.xmrshn#1~"]),
     ("mos", names(CORE, ["xmpcp", "xmtopp"]) + [tail_units()[0]] + names(CORE, ["xmrcp", "xmrop", "xmrip", "xmrtp"]),
             names(CORE, ["xmpcn", "xmtopn"]) + [tail_units()[1]] + names(CORE, ["xmrcn", "xmron", "xmrin", "xmrtn"])),
     ("mos", names(CMFB, ["xnr1", "xnr2", "xns1", "xns2", "xnpp", "xnpc"]), names(CMFB, ["xnr3", "xnr4", "xns3", "xns4", "xnpn"])),
-    ("mos", names(CMFB, ["xpr1", "xpr2", "xps1", "xps2", "xppp", "xppc"]),
-            names(CMFB, ["xpr3", "xpr4", "xps3", "xps4", "xppn"]) + ["xfb.xmrshp"]),
+    ("mos", names(CMFB, ["xpr1", "xpr2", "xps1", "xps2", "xppp", "xppc"]) + ["xfb.xmrshp#0"],
+            names(CMFB, ["xpr3", "xpr4", "xps3", "xps4", "xppn"]) + ["xfb.xmrshp#1~"]),
     ("mos", names(FRONT, ["xrped4", "xrped3", "xrped2", "xrped1"]), names(FRONT, ["xrped5", "xrped6", "xrped7", "xrped8"])),
     input_pair_row(),
     ("mos", ["xfb.xmrsump"] + names(FRONT, ["xmsump", "xmtopp", "xmxfrp", "xmbotp", "xmmuxt", "xmmuxc", "xinvcal",
-                                             "xmnpedp", "xmppedp", "xmnpedsh"]),
+                                             "xmnpedp", "xmppedp", "xmnpedsh#0", "xmppedsh#0"]),
             ["xfb.xmrsumn"] + names(FRONT, ["xmsumn", "xmtopn", "xmxfrn", "xmbotn", "xmmuxr", "xmnpedn", "xmppedn",
-                                             "xmppedsh"])),
+                                             "xmnpedsh#1~", "xmppedsh#1~"])),
     ("caps", [CORE + "xcop", CMFB + "xccp", CMFB + "xcsp"], [CORE + "xcon", CMFB + "xccn", CMFB + "xcsn"]),
     ("array",),
 ]
@@ -674,14 +695,17 @@ def build():
     placed = []
 
     def element(name):
-        path, _, unit = name.partition("#")
+        path, _, unit = name.rstrip("~").partition("#")
         device = devices[path]
-        placed.append(name)
+        placed.append(name.rstrip("~"))
         if device["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
             count, ng = UNITS.get(path, (1, int(device["params"].get("ng", "1"))))
             if count > 1:
                 assert unit != "" and int(unit) < count, name
-                assert count * ng == int(device["params"].get("ng", "1")), path
+                assert (count * ng) % int(device["params"].get("ng", "1")) == 0, path
+            if name.endswith("~"):
+                drain, gate, source, body = device["nets"]
+                device = dict(device, nets=[source, gate, drain, body])
             return mos(lib, device, ng, count)
         if device["model"] == "rppd":
             return rppd(lib, device, int(path[-1]) % 2 == 0)
@@ -818,8 +842,9 @@ def build():
         else:
             fill(item[0].channel, item[0].pins(), True)
             fill(item[1].channel, item[1].pins(), False)
+    turns = {}   # running imbalance of stub crossings, by positive net
     for channel in channels:
-        channel.pack(trunk_x, partners)
+        channel.pack(trunk_x, partners, turns)
 
     # stack from the bottom
     y = 0.0
