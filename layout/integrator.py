@@ -679,6 +679,7 @@ ARRAY_GROUPS = {
 ARRAY_PITCH = 8.0
 CAP_GAP = 2.0
 SPINE_MARGIN = 1.0
+ROW_OFFSET = 1.0
 
 
 def build():
@@ -825,13 +826,33 @@ def build():
     for net in trunk_nets:
         if net not in trunk_x:
             take("left" if -edges["left"] <= edges["right"] else "right", net)
-    offset = grid(max(-edges["left"], edges["right"]) + SPINE_MARGIN, 0.01)
+    # Transistor rows use no Metal4, so the trunks run over them and only capacitor rows stand clear of the
+    # trunks that pass them. This keeps the tracks of the array short.
+    def item_channels(kind, item):
+        return item.channels if kind == "mos" else [item.channel] if kind == "caps" else [item[0].channel]
 
-    # pins again with the halves moved out by the spine
+    reach = {}
+    for number, (kind, item) in enumerate(items):
+        for channel in item_channels(kind, item):
+            for net in channel.nets():
+                if net in trunk_x:
+                    first, last = reach.get(net, (number, number))
+                    reach[net] = (min(first, number), max(last, number))
+    for net in loose:
+        reach[net] = (0, 0)
+    reach["vssa"] = (0, len(items) - 1)
+
+    # pins again with the halves moved out from the spine
     for channel in channels:
         channel.pins = []
-    for kind, item in items:
+    for number, (kind, item) in enumerate(items):
         rows = item if kind == "pair" else [item]
+        if kind == "mos":
+            offset = ROW_OFFSET
+        else:
+            passing = [abs(trunk_x[net]) + (POWER if net in POWER_NETS else WIRE) / 2
+                       for net, (first, last) in reach.items() if first <= number <= last]
+            offset = grid(max(passing) + SPINE_MARGIN, 0.01)
         for row in rows:
             row.offset = offset
         if kind == "mos":
