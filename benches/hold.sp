@@ -14,9 +14,14 @@ nowtap hold: summing-node common mode over a zero-input calibration, and the -5 
 * supply failed at ss_cold.
 .option rshunt=1e12
 
-* Trapezoidal integration runs the 24 us in 283 CPU s at tt against 371 with gear, with the drift 0.06 mV and the
-* steps 0.0002 mV from the gear run.
+* Trapezoidal integration alone ran the 24 us in 336 CPU s at tt against 436 with gear, with the drift 0.06 mV and
+* the steps 0.0002 mV from the gear run.
 .option method=trap
+
+* Almost every time point sits on a phase edge, where the truncation error sets the step. Three times the default
+* trtol and a 20 ns step limit in place of the 2 ns that the print step set take 30% of the Newton iterations away.
+* Against the gear run the drift then reads within 0.07 mV and the steps within 0.01 mV at tt, ss_cold and ff.
+.option trtol=20
 
 * SUPPLIES
 vsup vdda_s 0 {vdd}
@@ -84,7 +89,7 @@ xcmp vdda vssa outp outn refp refn vcmc ck_ref ck_ref_b ck_eval ck_eval_b ck_cmp
 .csparam nzero_c={nzero}
 .csparam nup_c={nup}
 .save v(outp) v(outn) v(xint.sump) v(xint.sumn) v(vcmi)
-.tran 2n {trel2+(nup+1)*tcyc+150n}
+.tran 2n {trel2+(nup+1)*tcyc+150n} 0 20n
 
 .control
 run
