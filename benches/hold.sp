@@ -19,9 +19,10 @@ nowtap hold: summing-node common mode over a zero-input calibration, and the -5 
 .option method=trap
 
 * Almost every time point sits on a phase edge, where the truncation error sets the step. Three times the default
-* trtol and a 20 ns step limit in place of the 2 ns that the print step set take 30% of the Newton iterations away.
-* Against the gear run the drift then reads within 0.07 mV and the steps within 0.01 mV at tt, ss_cold and ff.
-.option trtol=20
+* trtol and a 20 ns step limit in place of the 2 ns that the print step set take 30% of the Newton iterations away,
+* and KLU another 3% of the CPU time. Against the gear run the drift then reads within 0.08 mV and the steps within
+* 0.01 mV at tt, ss_cold and ff.
+.option trtol=20 klu
 
 * SUPPLIES
 vsup vdda_s 0 {vdd}
