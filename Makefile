@@ -30,15 +30,15 @@ png: layout/integrator.py $(SCHEMATIC)
 	$(KLAYOUT) -rd out=$(GDS) -rd png=doc/integrator_layout.png -r layout/integrator.py
 
 # Whole channel at typical, +100 mV raw conversion
-typ: rtl
+typ: rtl layout
 	signoff sim $(CONFIG) channel --corner tt
 
-corners: rtl
+corners: rtl layout
 	signoff sim $(CONFIG) channel ota startup hold threshold delay
 
 # Block benches where passives and transistors sit at opposite extremes, recorded outside CI
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
-crossings:
+crossings: rtl layout
 	for corner in $(CROSSINGS); do signoff sim benches/crossings.toml ota startup hold threshold --corner $$corner || exit 1; done
 
 unit:
@@ -57,7 +57,7 @@ read:
 
 # Mismatch of the integrator step, start value and comparator threshold into the model, for example make mc SEEDS=20
 SEEDS ?= 20
-mc:
+mc: rtl layout
 	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS)
 
 wave:

@@ -39,67 +39,64 @@ def _number(word):
     return float(match[1]) * scale[match[2]]
 
 
-def subcircuit(netlist, name, seen=()):
-    """The element lines of one .subckt and of the subcircuits below it, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", netlist)
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?$(.*?)^\.ends", text)
-    if not match:
-        raise MeasureError(f"no .subckt {name} in the netlist")
-    lines = [line.strip() for line in match[1].split("\n") if line.strip() and not line.lstrip().startswith("*")]
-    defined = {word.lower() for word in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    for line in list(lines):
-        words = [word for word in line.split() if "=" not in word]
-        child = words[-1].lower()
-        if line[0] in "xX" and child in defined and child not in seen and child != name.lower():
-            lines += subcircuit(netlist, child, seen + (name.lower(),))
-    return lines
+# The integrator comes as its schematic or as its flat extraction, so it is flattened with the extraction's
+# names (x1/n becomes x1_n) and its capacitors are found by the nets that they join.
+SAMPLING_NETS = ("xfront_topp", "xfront_botp")
+PEDESTAL_NETS = ("xfront_topp", "xfront_pedp")
+FEEDBACK_NETS = ("sump", "outp")
+PEDESTAL_TAPS = ("xfront_pedhi", "xfront_pedlo")
 
 
-def _parameters(line):
-    return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+def integrator_elements(netlist):
+    """Elements of the integrator cell, flat."""
+    from ota import flatten, read_subcircuits
+    return flatten(read_subcircuits(netlist), "integrator")[1]
 
 
-def capacitance(lines, prefix):
-    """Sum of the cap_cmim instances whose names start with prefix."""
+def _parameters(words):
+    return {key: value for key, _, value in (word.partition("=") for word in words) if value}
+
+
+def capacitance(elements, nets):
+    """Sum of the cap_cmim instances between the two nets."""
     total = 0.0
-    for line in lines:
-        words = line.split()
-        if words[0].lower().startswith(prefix) and "cap_cmim" in (word.lower() for word in words):
-            values = _parameters(line)
+    for part in elements:
+        if part.model == "cap_cmim" and sorted(part.nodes[:2]) == sorted(nets):
+            values = _parameters(part.rest[1:])
             width, length = _number(values["w"]) * 1e6, _number(values["l"]) * 1e6
             total += CMIM_AREA * width * length + CMIM_EDGE * 2 * (width + length)
     if total <= 0:
-        raise MeasureError(f"no cap_cmim named {prefix}* in the integrator")
+        raise MeasureError(f"no cap_cmim between {nets[0]} and {nets[1]} in the integrator")
     return total
 
 
-def pedestal_fraction(lines, high="pedhi", low="pedlo"):
-    """Share of refp - refn between the pedestal taps, from the rppd string xrped* between refn and refp."""
+def pedestal_fraction(elements, high=PEDESTAL_TAPS[0], low=PEDESTAL_TAPS[1]):
+    """Share of refp - refn between the pedestal taps, from the rppd string between refn and refp."""
     segments = []
-    for line in lines:
-        match = re.match(r"(?i)xrped\w*\s+(\S+)\s+(\S+)\s+\S+\s+rppd\b", line)
-        if match:
-            values = _parameters(line)
-            segments.append((match[1].lower(), match[2].lower(), _number(values["l"]) / _number(values["w"])))
+    for part in elements:
+        if part.model == "rppd":
+            values = _parameters(part.rest[1:])
+            segments.append((part.nodes[0], part.nodes[1], _number(values["l"]) / _number(values["w"])))
     squares, node, left = {"refn": 0.0}, "refn", list(segments)
-    while left:
+    while node != "refp":
         found = [segment for segment in left if node in segment[:2]]
         if len(found) != 1:
             raise MeasureError(f"the pedestal divider is not one string at node {node}")
         left.remove(found[0])
+        last = node
         node = found[0][1] if found[0][0] == node else found[0][0]
-        squares[node] = squares[[key for key in squares][-1]] + found[0][2]
-    if node != "refp" or high not in squares or low not in squares:
+        squares[node] = squares[last] + found[0][2]
+    if high not in squares or low not in squares:
         raise MeasureError(f"the pedestal divider does not run from refn to refp through {high} and {low}")
     return (squares[high] - squares[low]) / squares["refp"]
 
 
 def predicted_step(netlist, tap_volts=TAP_VOLTS, threshold=THRESHOLD_VOLTS):
     """Differential integrator step (Cs Vin + Cp Vped) / Cf from the netlist's capacitors."""
-    frontend, integrator = subcircuit(netlist, "frontend"), subcircuit(netlist, "integrator")
-    sampling, pedestal = capacitance(frontend, "xcsp"), capacitance(frontend, "xcpedp")
-    feedback = capacitance(integrator, "xcfp")
-    step = (sampling * tap_volts + pedestal * pedestal_fraction(frontend) * threshold) / feedback
+    elements = integrator_elements(netlist)
+    sampling, pedestal = capacitance(elements, SAMPLING_NETS), capacitance(elements, PEDESTAL_NETS)
+    feedback = capacitance(elements, FEEDBACK_NETS)
+    step = (sampling * tap_volts + pedestal * pedestal_fraction(elements) * threshold) / feedback
     if step <= 0:
         raise MeasureError("the integrator step is not positive")
     return step

@@ -23,6 +23,9 @@ SEARCH_TRIMS = (4, 12)
 
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
+# The front end's schematic loads phasegen. The extracted integrator would bring the OTA and the settling of its bias
+# into every strobe run, at 2.2 times the CPU of the search.
+FRONTEND = ROOT / "spice/frontend.spice"
 WORK = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="delay_trim.")
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -89,7 +92,7 @@ def deck(title, slots, step_limit, options="", phases=False):
             windows["track"] += [(edge - 20e-9 + late, VDD), (edge + CODE_CHANGE[phases] + late, 0)]
     tstop = s0(len(slots) - 1, phases) + 70e-9
 
-    lines = [title, f".include {HEADER}", f".include {STDCELLS}", f".include {NETLIST}", options, ""]
+    lines = [title, f".include {HEADER}", f".include {STDCELLS}", f".include {NETLIST}", f".include {FRONTEND}", options, ""]
     lines += ["* SUPPLY AND BIAS CURRENT",
               "vsup vdda_s 0 pwl(0 0 5n {vdd})",
               "rsup vdda_s vdda 0.5",

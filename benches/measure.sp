@@ -49,7 +49,7 @@ while bit < 20
   let t_bit = t_frame + 20n + 40n * bit
   let level = -1
   meas tran level find v(dout_o) at=$&t_bit
-  if level < 0
+  if level < -0.5
     let missing = missing + 1
   end
   if level > half
@@ -58,7 +58,8 @@ while bit < 20
   let bit = bit + 1
 end
 
-* A bit that the run did not reach leaves level at -1, so no reading is printed from a cut frame.
+* A bit that the run did not reach leaves level at -1, so no reading is printed from a cut frame. A low bit
+* reads a few uV under ground, so the test is against -0.5 V.
 if missing < 1
   let ncal = 0
   let nraw = 0

@@ -151,9 +151,11 @@ single blocks.
      - serious
      - The rig ramps the supply in 200 ns and releases reset at 400 ns. The controller warms up for 8 cycles (the CMFB
        is preset in reset). The whole-channel decks run trapezoidal integration with KLU at reltol 1e-4 and stop once
-       the frame has gone out. The coarse pre-delay (D5) cuts the line's cost by about 40%. The cause of the stops is
-       not isolated (doc/failures.md).
-     - measure bench at tt (not met yet, signoff/pending), channel bench at every corner, run-time table in the README
+       the frame has gone out. The coarse pre-delay (D5) cuts the line's cost by about 40%. The last coarse tap
+       drives a dummy inverter in place of rail-tied gate loads, after which the measure run at tt on the extracted
+       core went through. The budgets of the measure, channel, delay, hold and startup benches are not met on the
+       extracted core (signoff/pending).
+     - measure bench at tt, channel bench at every corner, run-time table in the README
    * - S2
      - Four stacked saturation voltages left 0.28 V of the 1.08 V supply for 0.4 V of swing per side, so the plain
        folded cascode gave 52 dB at tt and 40 dB at ss.
@@ -184,10 +186,12 @@ single blocks.
      - The phase margin came from an overshoot estimate that clamped at 74.9 deg, and the benches loaded the outputs
        with a stand-in for the comparator.
      - serious
-     - An AC copy of the integrator, assembled from its sub-blocks with Middlebrook probes, takes its operating point
-       from the transient of the real integrator. The differential, common-mode, CMFB and booster loops are measured in
-       the transfer and the hold state, with the real comparator as load in both benches.
-     - ota bench at every corner (pm_deg and each loop's margin)
+     - The ota bench writes a copy of the integrator cell as signoff supplies it (the schematic or the flat
+       extraction), with Middlebrook probes placed by net name, and takes its operating point from the transient of
+       that same cell. The differential, common-mode, CMFB and booster loops are measured in the transfer and the hold
+       state, with the real comparator as load.
+     - ota bench at every corner on the extracted core (pm_deg and each loop's margin), and core_gain in
+       signoff/nowtap_core.toml
    * - S7
      - The SC CMFB refreshed against vbp, which does not give the top devices their real current, so 24.6 mV of common
        mode error remained at ss_cold.

@@ -34,8 +34,9 @@ xspt3a spt3a vbn vssa vssa sg13_lv_nmos w=1u l=1u
 xppt3b pt3 pt3_mid vdda vdda sg13_lv_pmos w=11.0u l=0.13u
 xnpt3b pt3 pt3_mid spt3b vssa sg13_lv_nmos w=5.5u l=0.13u
 xspt3b spt3b vbn vssa vssa sg13_lv_nmos w=1u l=1u
-xlpn vssa pt3 vssa vssa sg13_lv_nmos w=5.5u l=0.13u ; gate load of a next coarse tap
-xlpp vdda pt3 vdda vdda sg13_lv_pmos w=11.0u l=0.13u
+* The last coarse tap drives a dummy coarse inverter, so it sees the load of the first two.
+xlpn pload pt3 vssa vssa sg13_lv_nmos w=5.5u l=0.13u
+xlpp pload pt3 vdda vdda sg13_lv_pmos w=11.0u l=0.13u
 
 * BASE STAGES
 * Stage k adds 2^k taps when its bit is set. The strobe takes one of two NAND paths that

@@ -18,12 +18,12 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4e} {value:g}" for time, value in points) + ")"
 
 
-def run(folder, ncal, nraw, frame_bits=20, load_ohms=4000, done_bits=20):
+def run(folder, ncal, nraw, frame_bits=20, load_ohms=4000, done_bits=20, low=0.0):
     start, frame = 1e-6, 3e-6
     word = f"{ncal:010b}{nraw:010b}"
     dout = [(0, 0)]
     for index, bit in enumerate(word):
-        level = 1.2 * int(bit)
+        level = 1.2 * int(bit) if bit == "1" else low
         dout += [(frame + CLOCK * index + 0.1e-9, level), (frame + CLOCK * (index + 1), level)]
     frame_source = "0" if frame_bits is None else pwl([(0, 0), (frame, 0), (frame + 0.1e-9, 1.2),
                                                         (frame + CLOCK * frame_bits, 1.2),
@@ -64,6 +64,11 @@ def test_unequal_codes_decode_in_place(tmp_path):
     values, _ = run(tmp_path, 129, 65)
     assert (values["ncal"], values["nraw"]) == (129, 65)
     assert values["reading_mv"] == pytest.approx(1280 * (1 / 65 - 1 / 129))
+
+
+def test_low_bits_just_under_ground_still_decode(tmp_path):
+    values, _ = run(tmp_path, 129, 64, low=-1.7e-6)
+    assert (values["ncal"], values["nraw"]) == (129, 64)
 
 
 def test_missing_frame_leaves_no_reading(tmp_path):

@@ -61,8 +61,9 @@ w("* device, so it follows the trim and the corner as the line does, and it swit
 w("* four or five fine taps would switch four or five times. The base stages take up what is")
 w("* left of the 20 ns ahead of s0.")
 node = chain("p", "d0", PRE_TAPS, PRE_SCALE)
-w(f"xlpn vssa {node} vssa vssa sg13_lv_nmos w={PRE_SCALE}u l=0.13u ; gate load of a next coarse tap")
-w(f"xlpp vdda {node} vdda vdda sg13_lv_pmos w={2 * PRE_SCALE}u l=0.13u")
+w("* The last coarse tap drives a dummy coarse inverter, so it sees the load of the first two.")
+w(f"xlpn pload {node} vssa vssa sg13_lv_nmos w={PRE_SCALE}u l=0.13u")
+w(f"xlpp pload {node} vdda vdda sg13_lv_pmos w={2 * PRE_SCALE}u l=0.13u")
 w("")
 
 w("* BASE STAGES")

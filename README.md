@@ -119,6 +119,8 @@ Other targets:
 | `make read RAW=64 CAL=128` | the reading in mV from a code pair; a garbled, zero or overflow code (1023) gives no reading |
 | `make mc SEEDS=20` | the mismatch bench at typical with fixed seeds |
 | `make crossings` | the ota, startup, hold and threshold benches with passives and transistors at opposite extremes, at 1.08 V and both ends of the temperature range (benches/crossings.toml) |
+| `make layout` | draws the integrator core into build/layout/integrator.gds with the kit's KLayout PCells |
+| `make png` | redraws doc/integrator_layout.png |
 
 ## Sign-off
 
@@ -166,7 +168,8 @@ wall time on eight cores, against the 30-minute aim, and ended with SIGNOFF OPEN
 | model/ | the conversion equations of integrate-to-threshold and the code reader |
 | signoff/ | the two configurations, their locked rows and the pending list |
 | tests/ | pytest tests of the bench measurements and the model, and the planted faults (tests/faults/) |
-| tools/ | the generator of the delay line netlist |
-| doc/ | design review table and design failures |
+| layout/ | integrator.py, the KLayout script that draws the integrator core |
+| tools/ | the generator of the delay line netlist, and flatten_cell.py, which writes a flat stand-in for a cell's extraction into build/ |
+| doc/ | design review table, design failures and the layout picture |
 
 The Python packages (numpy, scipy, pytest) come from PyPI and are listed in requirements.txt.

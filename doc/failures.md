@@ -210,6 +210,9 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   strobes that went before it. Solver error of the 0.25 ns step limit at reltol 1e-4 is the likely cause.
 - Fix: open. A tighter step limit costs CPU time that the bench does not have. The step rows hold with 64 ps of margin
   or more at every corner.
+- Seen again in: a tighter comparison at tt against a four-strobe run at reltol 1e-5 with a 10 ps step limit (codes 0,
+  15, 16 and 31 at -0.330, 14.499, 15.509 and 30.438 ns). A four-strobe run at the bench's settings read within 31 ps
+  of it, but the 32-code sweep read code 31 73 ps early and the step from code 15 to 16 88 ps high. Still open.
 
 ## CMFB preset pulled vcmo 270 mV low
 
@@ -268,6 +271,12 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Cause: the 148 cycles cost their points at the clock edges, where the step limit does not bind.
 - Fix: trapezoidal integration in the hold deck, 283 CPU s at tt, with the drift 0.06 mV and the -5 mV steps
   0.0002 mV from the gear run.
+- Seen again in: the clean-clone CI run of b8c34f7 (325 to 395 CPU s) and signoff sim runs at tt, ss_cold and ff
+  (336, 291 and 376 CPU s).
+- Cause: about 380 accepted time points a cycle, most of them within a nanosecond of the eleven phase edges, where the
+  truncation error sets the step, and the print step of 2 ns, which was also the largest step.
+- Fix: trtol=20, a 20 ns step limit and KLU take 30% of the Newton iterations away (226, 198 and 234 CPU s). Against
+  gear at reltol 1e-4 the drift reads within 0.08 mV and the -5 mV steps within 0.01 mV.
 
 ## Mismatch bench read a zero reading of exactly 0 at every seed
 
@@ -284,3 +293,73 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Cause: the transient's print step of 0.1 ns is also ngspice's largest time step.
 - Fix: a 1 ns print step. The step ratio moved by 0.02%, the start value by 0.017 mV and the threshold not at all,
   and the two decks took 95 and 39 CPU s.
+
+## OTA bench could not run on a flat integrator
+
+- Seen in: the ota deck of a253e3d, run by hand at ss on the integrator schematic flattened with extraction net names
+  (tools/flatten_cell.py), which stopped with "unknown subckt: ... frontend".
+- Cause: its AC copy was assembled from the integrator's sub-blocks, which a flat extraction no longer holds, and it
+  probed v(xint.xota.cmfb), which becomes xint.xota_cmfb.
+- Fix: the ota bench is a command bench (benches/ota.py). It runs the transient on the cell as supplied and writes a
+  probed copy of that cell by net name. On the flat stand-in it gave the same figures as on the schematic at tt and
+  ss, and on the extraction it gave core_gain of 70.4 (ss) to 85.5 dB (ff).
+
+## Delay and channel benches read sub-blocks that the extraction does not hold
+
+- Seen in: the delay bench on the extracted core at all five corners, which stopped with "unknown subckt: xfe ...
+  frontend", and the channel bench's prediction, which looked for the frontend subcircuit and capacitors named xcsp.
+- Cause: both benches reached inside the integrator by subcircuit and instance names of the schematic.
+- Fix: the delay bench loads phasegen with the whole integrator held in reset, and the channel bench flattens the
+  integrator with the extraction's names and finds Cs, the pedestal unit, Cf and the pedestal divider by the nets
+  that they join. Both the schematic and the extraction give a predicted count of 12 at +100 mV.
+
+## Layout of the integrator core
+
+- Seen in: the first DRC and LVS runs of layout/integrator.py.
+- Causes and fixes:
+  - KLayout ended with status 0 on a script error, because it swallows SystemExit. The script prints the error and
+    leaves through os._exit(1).
+  - The PMOS wells floated in LVS ("port vdda lacks 40 sg13_lv_pmos body"), because the n-taps had no Via1 up to their
+    stubs. Every tap has its via. This slip is now the planted layout fault (tap_via_missing).
+  - The kit's ntap1 draws nBuLay, which gave NBL.a width errors and NBL.c and NBL.d spacing errors between wells of
+    different nets. The core uses its own n-tap of Activ, Cont and Metal1 inside the NWell.
+  - The 22 um tail PMOS had one tap at one end (LU.a). Devices wider than 12 um get taps at both ends.
+  - A via of the inverter's input sat off the 5 nm grid, and trunks with one via were under the Metal4 minimum area.
+    Every box is snapped to 5 nm, vias are centred on the grid and trunks are at least 0.6 um long.
+  - Trunks on the left edge, adjacent over 300 um, gave sump and sumn 211 and 250 fF and 106 fF between them. The two
+    sides are mirrored about a central spine with vssa shields, which gave 142.8 and 143.6 fF and 8.5 fF between them.
+
+## Delay bench over its CPU budget
+
+- Seen in: the clean-clone CI run of b8c34f7 (674 to 756 CPU s a corner) and signoff sim runs at tt, ss_cold and ff
+  (644, 715 and 755 CPU s), then 707 to 812 CPU s once the line's last coarse tap drove a dummy inverter.
+- Cause: each of the 36 strobes costs about 5,700 Newton iterations, and every one of the deck's roughly 580
+  transistors (383 of them in the line) is evaluated at every iteration.
+- Attempts: strobes packed to the length of their code saved 7% but left the line's vbn 0.4 mV low at the next
+  strobe, so code 31 read 76 ps late. A first s0 at 120 ns instead of 280 ns read the first strobe 386 ps early.
+  trtol=14 or reltol=2e-4 saved 14 to 16% and moved code 31 by 0.2 ns. maxord=3 and itl4 changed nothing.
+- Fix: open. It needs a line with fewer transistors or a larger budget.
+
+## Measure bench stopped in the strobe's trailing pass
+
+- Seen in: the measure bench at tt (trap with KLU, reltol 1e-4), at 3.956 us in the clean-clone CI runs of 2d7c93a
+  and b8c34f7 and again in a direct run, and at 3.476 us in the same deck with a 3.8 ns step limit. Both stops came
+  15.6 ns after an s0 edge, while the strobe's slow falling edge (about 10 ns) left the third coarse tap (pt3) for
+  base stage 0, with the step near 300 ps. pt3 drove the two NAND2 gates of base stage 0 and two gate loads whose
+  drain, source and bulk sat on one rail (xlpn, xlpp). Newton then failed at every step down to 6e-21 s, and KLU
+  reported the matrix singular at an internal node of a bias divider resistor.
+- Tries: 10 us of the same deck passed with the two gate loads removed (126 CPU s a microsecond), with gear (159),
+  and with time points forced every 100 ps from s0 to s0 + 25 ns (191). Removing the loads at reltol 1e-3 still
+  stopped, at 1.379 us, 1.2 ns before an s0 edge as the rising edge left the base stages. So the cause is not proven.
+- Fix: the last coarse tap drives a dummy coarse inverter (its output free) in place of the two rail-tied loads.
+  The delay bench's search then chose the codes of benches/trim_codes.csv at every corner again, and the whole
+  measure run at tt on the extracted core went through to the frame in 4,960 CPU s.
+
+## Measure bench counted low bits as missing
+
+- Seen in: that first whole measure run, which printed "7 bits of the frame are missing" for a frame that read
+  Ncal = 129 and Nraw = 64.
+- Cause: a bit counted as missing when its level read below 0 V, meant for the -1 that a failed measure leaves, and
+  a low bit on dout reads 1 to 2 uV under ground through its kit buffer.
+- Fix: a bit is missing only below -0.5 V. The decode test now has low bits 1.7 uV under ground.
+
