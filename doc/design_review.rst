@@ -198,7 +198,8 @@ single blocks.
      - serious
      - The CMFB refreshes against the top gate of eighth-scale replicas of the half circuit at its real node voltages,
        and is preset to it during reset.
-     - startup bench at every corner (cm_error_mv, warm_cycles)
+     - startup bench at every corner (cm_error_mv, warm_cycles); on the extracted core warm_cycles is still 26 at
+       ss_cold (signoff/pending)
    * - m6
      - The channel bench read v0_mv 5 ns before reset release.
      - minor

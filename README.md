@@ -32,70 +32,91 @@ and base that the delay bench's search chooses at each corner.
  ibias ──► bias ──► OTA bias, vcmi, vcmo, vcmc, delay-line current
 ```
 
+## Integrator core layout
+
+The integrator core (front end, OTA with its boosters and CMFB, the capacitor arrays and the reset switches) is drawn by
+layout/integrator.py from kit PCells and its own wires, and every bench simulates its Magic extraction (capacitance
+only). The 5 + 1 + 16 units of each side (Cs, pedestal and Cf) share one common-centroid array of 6 x 8 with a ring of
+dummies, the input pair is interdigitated (ABBA | BAAB), the current sinks form a common-centroid checkerboard, and the
+negative half of every row mirrors the positive half about a central trunk spine with vssa shields.
+
+![Integrator core layout](doc/integrator_layout.png)
+
+| Item | Figure (checks and extraction of the drawn core after the repair, signoff run of signoff/nowtap_core.toml) |
+|---|---|
+| Size | 141.0 x 422.0 um |
+| DRC | no violation in the kit's KLayout decks |
+| LVS | 167 devices and 23 ports match |
+| Wiring capacitance | 2,049 fF in all, sump 143.6 and sumn 144.5 fF, outp 174.4 and outn 175.0 fF, none from sump to sumn |
+| Extracted devices | 233 MOS (one a finger), 8 rppd, 91 cap_cmim of which 36 are dummies |
+
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one `.ci/run` on a clean clone of commit
-b8c34f7 with an empty HOME, which ended with SIGNOFF OPEN. The whole channel runs with the controller in the loop
-through ngspice's d_cosim on Icarus.
+The figures below come from one `.ci/run` on a clean clone of commit f459291 with an empty HOME, where every bench
+simulated the extracted integrator core and the other blocks as schematics. That run ended with SIGNOFF FAIL, because
+the NMOS booster loop had 57.4 degrees of margin at ff on the extracted core. The next commit repairs that loop and the
+CMFB's coupling to phi1_b (doc/failures.md), and its figures in the last column come from `signoff sim` and
+`signoff run signoff/nowtap_core.toml` runs of the repaired tree, not from CI. The whole channel runs with the controller
+in the loop through ngspice's d_cosim on Icarus.
 
-| Row | Limit | Figure | Corners | Bench |
-|---|---|---|---|---|
-| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | none, the run stopped with 'timestep too small' at 3.96 us, not met | tt | measure |
-| supply_current | at most 0.6 mA | none (same run), not met | tt | measure |
-| channel_code: count at +100 mV | 11 to 13 | 12 at every corner | all five | channel |
-| channel_count: count minus prediction | at most 1 | 0 at every corner | all five | channel |
-| channel_clipping: last step ratio | at least 0.9 | 0.9995 (ss) to 1.0001 (ff) | all five | channel |
-| channel_first_step (own row): first step over the next three | 0.9 to 1.1 | 0.9994 (ss) to 1.0005 (ff_hot) | all five | channel |
-| channel_step (own row): mean of four steps over the capacitor step | 0.95 to 1.05 | 0.9975 (ss) to 0.9980 (ff) | all five | channel |
-| ota_gain | at least 66 dB | 70.6 (ss) to 85.4 (ff), at 0.2 V per side | all five | ota |
-| ota_stability | at least 60 deg | 62.9 (ff) to 68.8 (ss_cold), the worst of the differential, common-mode, CMFB and booster loops in transfer and hold | all five | ota |
-| cmfb_startup | at most 20 mV | 0.81 (tt) to 6.34 (ss_cold) | all five | startup |
-| cmfb_warmup (own row): cycles until the common mode settles in reset | at most 24 | 1, and 4 at ss_cold | all five | startup |
-| hold_sum_cm_drift (own row): summing-node common mode over 130 zero-input cycles | at most 20 mV | 1.27 (ss_cold) to 11.3 (ff_hot) | all five | hold |
-| hold_minus5_step (own row): -5 mV step near 0.4 V over the first | at least 0.5 | 0.987 (ss) to 1.003 (ff) | all five | hold |
-| comparator_threshold (own row): threshold minus refp - refn | at most 2 mV | 0.061 (ss) to 0.312 (ff) | all five | threshold |
-| delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.913 (tt) to 1.098 (tt) | all five | delay |
-| delay_monotonic | 1 | 1 | all five | delay |
-| delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.071 (ff_hot) to 0.397 (ss) | all five | delay |
-| delay_table (own row): search equals benches/trim_codes.csv | 1 | 1 | all five | delay |
-| mc_zero: zero-input reading, 20 seeds | at most 0.5 mV | 0 to 0.094 | tt | mc |
-| mc_10mv: 10 mV reading minus 10 mV, 20 seeds | at most 1 mV | 0.191 to 0.393 | tt | mc |
-| mc_raw_offset (stretch): offset before calibration | reported | -2.19 to +1.04 mV | tt | mc |
-| zero_residual (stretch) | at most 0.15 mV | 0.094 at worst | tt | mc |
-| core_gain (drawn core) | at least 66 dB | 70.6 (ss) to 85.4 (ff) on the schematic core, no layout yet | all five | ota in signoff/nowtap_core.toml |
+| Row | Limit | Figure, CI run of f459291 | Corners | Bench | After the repair |
+|---|---|---|---|---|---|
+| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | 0.078 (Ncal 129, Nraw 64, reading 10.078 mV) | tt | measure | not rerun |
+| supply_current | at most 0.6 mA | 0.257 mA | tt | measure | not rerun |
+| channel_code: count at +100 mV | 11 to 13 | 12 at every corner | all five | channel | 12 at tt, ss_cold, ff |
+| channel_count: count minus prediction | at most 1 | 0 at every corner | all five | channel | 0 |
+| channel_clipping: last step ratio | at least 0.9 | 0.9979 (ff_hot) to 1.0002 (ff) | all five | channel | |
+| channel_first_step (own row) | 0.9 to 1.1 | 0.9972 (ss) to 1.0069 (ff_hot) | all five | channel | |
+| channel_step (own row): mean of four steps over the capacitor step | 0.95 to 1.05 | 1.0049 (ss) to 1.0076 (ff_hot) | all five | channel | 1.0055 to 1.0069 at ss_cold and ff |
+| ota_gain | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota | 70.4 to 85.5 |
+| ota_stability | at least 60 deg | 57.4 (ff), not met; 60.3 (ff_hot) to 66.7 (ss_cold) | all five | ota | 61.3 (ff) to 67.9 (ss_cold) |
+| cmfb_startup | at most 20 mV | 22.3 at ss_cold, not met; 1.9 (ff) to 2.9 (ss) | all five | startup | 8.3 at ss_cold, 1.1 to 1.2 at ff and tt |
+| cmfb_warmup (own row) | at most 24 cycles | 26 at ss_cold, not met; 1 elsewhere | all five | startup | 26 at ss_cold, not met |
+| hold_sum_cm_drift (own row) | at most 20 mV | 1.60 (ss) to 7.51 (ff_hot) | all five | hold | |
+| hold_minus5_step (own row) | at least 0.5 | 0.955 (ss_cold) to 0.983 (tt) | all five | hold | |
+| comparator_threshold (own row) | at most 2 mV | 0.061 (ss) to 0.312 (ff) | all five | threshold | unchanged block |
+| delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.917 (ss) to 1.093 (tt) | all five | delay | unchanged blocks |
+| delay_monotonic | 1 | 1 | all five | delay | |
+| delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.034 (ff) to 0.259 (ff_hot) | all five | delay | |
+| delay_table (own row) | 1 | 1 | all five | delay | |
+| mc_zero: zero-input reading, 20 seeds | at most 0.5 mV | 0.043 to 0.093 | tt | mc | not rerun |
+| mc_10mv: 10 mV reading minus 10 mV, 20 seeds | at most 1 mV | 0.079 to 0.417 | tt | mc | not rerun |
+| mc_raw_offset (stretch) | reported | -2.52 to +0.82 mV | tt | mc | not rerun |
+| zero_residual (stretch) | at most 0.15 mV | 0.093 at worst | tt | mc | not rerun |
+| core_gain (drawn core) | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota in signoff/nowtap_core.toml | 70.4 to 85.5, SIGNOFF PASS for the core |
 
-The mc figures come from the model's conversion equations fed with each seed's integrator steps, start values, OTA gain
-and comparator threshold from transistor runs. Each reading is taken at its worst over start values spread across one
-integrator step, because reset and sampling noise set where the threshold falls between two steps. The start value
-after release (v0_mv, read 35 ns after int_reset falls) is within 0.003 mV of zero at every corner without mismatch.
-The OTA draws 168 uA (ss_cold) to 185 uA (ff_hot) in the ota bench, against its 200 uA budget.
+The channel's prediction is the closed-form count from the capacitors and the pedestal divider in the simulated
+netlist, n (Cs Vin + Cp Vped) / Cf reaching 0.4 V, with the capacitors found by the nets they join, so it reads the
+extraction as well as the schematic. The model bench is not built yet. The mc figures come from the model's conversion
+equations fed with each seed's integrator steps, start values, OTA gain and comparator threshold from transistor runs
+of the extracted core, each reading at its worst over start values spread across one integrator step. The OTA draws
+167 uA (ss_cold) to 184 uA (ff_hot) in the ota bench, against its 200 uA budget.
 
-The trim search chose these codes (benches/trim_codes.csv):
+The trim search chose the codes of benches/trim_codes.csv again after the delay line's change:
 
 | Corner | trim | base | step_min (ns) | step_max (ns) | code 0 (ns) | code 31 (ns) |
 |---|---|---|---|---|---|---|
-| tt | 6 | 3 | 0.913 | 1.098 | -0.339 | 30.364 |
-| ss | 7 | 2 | 0.924 | 1.046 | -0.394 | 30.342 |
-| ss_cold | 12 | 2 | 0.939 | 1.065 | -0.212 | 31.166 |
-| ff | 5 | 4 | 0.951 | 1.030 | -0.127 | 30.475 |
-| ff_hot | 4 | 5 | 0.954 | 1.057 | +0.070 | 30.724 |
+| tt | 6 | 3 | 0.954 | 1.093 | -0.160 | 30.588 |
+| ss | 7 | 2 | 0.917 | 1.044 | -0.238 | 30.550 |
+| ss_cold | 12 | 2 | 0.941 | 1.061 | -0.086 | 31.303 |
+| ff | 5 | 4 | 0.947 | 1.068 | +0.034 | 30.605 |
+| ff_hot | 4 | 5 | 0.957 | 1.065 | +0.256 | 30.898 |
 
 ### Crossings
 
-`make crossings` ran the ota, startup, hold and threshold benches once on the same blocks (commit b8c34f7, outside CI),
-with the passives at the other extreme from the transistors, at 1.08 V and both ends of the temperature range. Every
-row that those benches feed was met.
+`make crossings` ran the ota, startup, hold and threshold benches once on the extracted core of f459291 (outside CI,
+before the repair of the booster and CMFB), with the passives at the other extreme from the transistors, at 1.08 V and
+both ends of the temperature range. cmfb_startup (20.9 mV) and cmfb_warmup (26 cycles) were missed with ss devices,
+bcs passives and -40 C, for the same reason as at ss_cold. Every other row that those benches feed was met.
 
-| Crossing | dc_gain_db | pm_deg | cm_error_mv | sum_cm_drift_mv | minus5_step_ratio | threshold_error_mv |
-|---|---|---|---|---|---|---|
-| ss devices, bcs passives, -40 C | 82.8 | 67.2 | 4.60 | 0.61 | 0.995 | 0.062 |
-| ss devices, bcs passives, 105 C | 70.6 | 66.0 | 0.64 | 5.12 | 0.988 | 0.061 |
-| ff devices, wcs passives, -40 C | 82.7 | 67.1 | 0.54 | 4.19 | 0.999 | 0.188 |
-| ff devices, wcs passives, 105 C | 69.9 | 67.7 | 0.80 | 6.68 | 0.991 | 0.061 |
+| Crossing | dc_gain_db | pm_deg | cm_error_mv | warm_cycles | sum_cm_drift_mv | minus5_step_ratio | threshold_error_mv |
+|---|---|---|---|---|---|---|---|
+| ss devices, bcs passives, -40 C | 82.5 | 64.8 | 20.87, missed | 26, missed | 5.76 | 0.968 | 0.062 |
+| ss devices, bcs passives, 105 C | 70.4 | 64.7 | 2.64 | 1 | 2.32 | 0.959 | 0.061 |
+| ff devices, wcs passives, -40 C | 82.7 | 64.6 | 1.77 | 1 | 1.66 | 0.993 | 0.188 |
+| ff devices, wcs passives, 105 C | 70.0 | 65.8 | 1.50 | 1 | 4.68 | 0.968 | 0.061 |
 
-The channel's prediction is still the closed-form count from the capacitors and the pedestal divider in the simulated
-netlist, n (Cs Vin + Cp Vped) / Cf reaching 0.4 V. The model bench at each corner is not built yet. Rows that are not
-met, and every part that is not built yet, are listed in signoff/pending, which CI prints.
+Rows that are not met, and every part that is not built yet, are listed in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -134,29 +155,32 @@ patches in tests/faults/.
 ## Run times
 
 The whole-channel decks (channel and measure) run trapezoidal integration with KLU at reltol 1e-4 through a
-deck-level `.options` line, and every other bench keeps gear at reltol 1e-4. The rig ramps the supply in 200 ns and
-releases reset at 400 ns, and the controller warms up for 8 integrator cycles, twice the 4 that the startup bench
-needs at ss_cold now that the CMFB is preset during reset. Each whole-channel deck stops once the frame has gone out.
-The channel deck also limits its step to 100 ps, which carries it past the 'timestep too small' stop that it met at ss
-without a limit (doc/failures.md). CPU times are ngspice's (`rusage all`) from the clean-clone CI run of b8c34f7, with
-eight runs sharing the machine's eight cores most of the time.
+deck-level `.options` line, and the hold deck trapezoidal integration with KLU and trtol=20. Every other bench keeps
+gear at reltol 1e-4. The rig ramps the supply in 200 ns and releases reset at 400 ns, and the controller warms up for
+8 integrator cycles, twice the 4 that the startup bench needed at ss_cold on the schematic. Each whole-channel deck
+stops once the frame has gone out. The channel deck also limits its step to 100 ps, which carries it past the
+'timestep too small' stop that it met at ss without a limit (doc/failures.md). CPU times are ngspice's (`rusage all`)
+from the clean-clone CI run of f459291 on the extracted core, with up to eight runs sharing the machine's eight cores.
+The extraction holds one transistor a finger (233 in the integrator against 84 instances in its schematic), and every
+transistor is evaluated at every Newton iteration, so the block benches of the integrator cost 1.5 to 1.8 times their
+schematic runs.
 
 | Run | Options | Simulated | CPU time | CPU per us | Budget |
 |---|---|---|---|---|---|
-| measure bench at tt | trap, KLU, reltol 1e-4 | stopped at 3.96 us of about 35 us | 405 s | 102 s | 45 minutes, no figure |
-| channel bench, each corner | trap, KLU, reltol 1e-4, 100 ps limit | 4.94 us | 822 (ss) to 967 s (ff), 65,691 to 71,336 points | 166 to 196 s | 12 minutes, not met |
-| channel bench at ss_cold, run 2d7c93a without the limit | trap, KLU, reltol 1e-4 | 4.94 us | 555 s, 30,294 points | 112 s | 12 minutes |
-| delay bench, each corner (search and 32 codes) | gear, reltol 1e-4, 0.25 ns limit | two transients | 674 (ss) to 756 s (ss_cold) | | 10 minutes, not met |
-| ota bench, each corner | gear, reltol 1e-4 | transient and AC copies | 76 to 97 s | | 3 minutes |
-| startup bench, each corner | gear, reltol 1e-4 | 32 cycles after the ramp | 97 to 125 s | | 3 minutes |
-| hold bench, each corner | trap, reltol 1e-4 | 163 cycles | 299 (ss) to 395 s (ff) | | 5 minutes, not met at tt, ss_cold, ff and ff_hot |
-| threshold bench, each corner | gear, reltol 1e-4 | 64 comparator cycles | 49 to 60 s | | 2 minutes |
-| mc bench, each seed | gear, reltol 1e-4 | integrator 29 cycles and threshold 48 cycles | about 80 and 40 s | | 2 minutes |
+| measure bench at tt | trap, KLU, reltol 1e-4 | 34.4 us, to the end of the frame | 4,548 s, 219,327 points | 132 s | 45 minutes, not met |
+| channel bench, each corner | trap, KLU, reltol 1e-4, 100 ps limit | 4.94 us | 1,096 (ss) to 1,220 s (ff), 65,654 to 70,806 points | 222 to 247 s | 12 minutes, not met |
+| delay bench, each corner (search and 32 codes) | gear, reltol 1e-4, 0.25 ns limit | two transients | 659 (ss) to 742 s (tt) | | 10 minutes, not met |
+| ota bench, each corner | gear, reltol 1e-4 | transient, then 22 AC runs of the probed copy | 61 to 74 s | | 3 minutes |
+| startup bench, each corner | gear, reltol 1e-4 | 32 cycles after the ramp | 175 (ss) to 211 s (ff_hot) | | 3 minutes, not met at tt, ss_cold, ff and ff_hot |
+| hold bench, each corner | trap, KLU, reltol 1e-4, trtol 20, 20 ns limit | 163 cycles | 279 (ss) to 339 s (ff) | | 5 minutes, not met at ff and ff_hot |
+| threshold bench, each corner | gear, reltol 1e-4 | 64 comparator cycles | 44 to 52 s | | 2 minutes |
+| mc bench, each seed | gear, reltol 1e-4 | integrator 29 cycles and threshold 48 cycles | about 125 and 37 s | | 2 minutes, not met |
 
-The channel deck with trap and KLU counted 12 where the gear deck with four diagnostic 1 Meg resistors on phasegen's NOR3
-stack nodes did, and their held integrator outputs over 13 cycles differed by at most 0.006 mV, so trap with KLU stands
-in for gear on the whole channel at 1.48 times less CPU. The whole `.ci/run` of b8c34f7 took 2186 s (36 minutes) of
-wall time on eight cores, against the 30-minute aim, and ended with SIGNOFF OPEN for both configurations.
+The hold deck's trtol=20 read the drift within 0.07 mV and the -5 mV steps within 0.01 mV of gear at tt, ss_cold and
+ff on the schematic. The channel deck with trap and KLU counted 12 where the gear deck did, and their held integrator
+outputs over 13 cycles differed by at most 0.006 mV. Looser settings on the whole channel stopped with 'timestep too
+small' (reltol 1e-3, and trtol=20 on the measure deck at 1.081 us). The whole `.ci/run` of f459291 took CI_WALL of
+wall time on eight cores, against the 30-minute aim, almost all of it the measure run, which no other bench shares.
 
 ## Repository
 

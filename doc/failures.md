@@ -350,7 +350,10 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   reported the matrix singular at an internal node of a bias divider resistor.
 - Tries: 10 us of the same deck passed with the two gate loads removed (126 CPU s a microsecond), with gear (159),
   and with time points forced every 100 ps from s0 to s0 + 25 ns (191). Removing the loads at reltol 1e-3 still
-  stopped, at 1.379 us, 1.2 ns before an s0 edge as the rising edge left the base stages. So the cause is not proven.
+  stopped, at 1.379 us, 1.2 ns before an s0 edge as the rising edge left the base stages, and the whole measure deck
+  on the extracted core with trtol=20 (which took 30% of the hold bench's iterations away) stopped at 1.081 us,
+  21 ns after an s0 edge. So the cause is not proven, and no looser setting is left to cut the measure run's
+  4,960 CPU s toward its 45-minute budget.
 - Fix: the last coarse tap drives a dummy coarse inverter (its output free) in place of the two rail-tied loads.
   The delay bench's search then chose the codes of benches/trim_codes.csv at every corner again, and the whole
   measure run at tt on the extracted core went through to the frame in 4,960 CPU s.
@@ -363,3 +366,31 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   a low bit on dout reads 1 to 2 uV under ground through its kit buffer.
 - Fix: a bit is missing only below -0.5 V. The decode test now has low bits 1.7 uV under ground.
 
+
+## CMFB settled 22 mV off its reference at ss_cold on the extracted core
+
+- Seen in: the startup bench at ss_cold on the extracted core (signoff sim of the working tree of f459291), with
+  cm_error_mv 22.3 and warm_cycles 26 against 6.34 and 4 on the schematic, and at the ss_bcs_cold crossing (20.9 mV,
+  26 cycles). The output common mode moved 20 mV off vcmo at reset release and stayed there. The other four corners
+  read 1.9 to 2.9 mV.
+- Cause: the extracted wiring capacitance. The same deck with the 893 wiring capacitors of the extraction left out
+  read 5.49 mV and 2 cycles. Among them the CMFB node couples 14.0 fF to the OTA's tail node and the replica
+  reference vref 10.8 fF to it, and the tail moves with every transfer, so each refresh samples a kicked cmfb or vref.
+  Which coupling sets the offset is not isolated yet.
+  Leaving out only the wiring capacitors of the CMFB's refresh nodes (csop, cscp, cson, cscn) read 6.88 mV, leaving
+  out only the 2.05 fF from phi1_b to csop read 10.9 mV, and that one with the 4.9 fF from int_reset to cson read
+  8.6 mV. Neither coupling has a partner on the other side, so the two sides were not routed alike there.
+- Fix: the refresh nodes csop and cscp (and their partners) join the sensitive nets of the layout script, which
+  shields and spaces their tracks. Both couplings went below 1 fF, and the startup bench at ss_cold read 8.26 mV
+  (met). warm_cycles still reads 26 there, because the common mode moves 10.4 mV at reset release, so cmfb_warmup at
+  ss_cold stays open after this first repair.
+
+## Booster loop margin of 57.4 deg at ff on the extracted core
+
+- Seen in: the ota bench in the clean-clone CI run of f459291, where the NMOS booster loop read 57.4 deg at ff and
+  60.3 at ff_hot, and the differential loop in hold 59.8 deg at ff, against 62.9 deg worst on the schematic.
+- Cause: the extraction's wiring capacitance on the fold nodes and the booster outputs lowered the booster loop's
+  second pole.
+- Fix: the NMOS booster's compensation capacitor from 80 to 100 fF. The nowtap_core run then read pm_deg from
+  61.3 (ff) to 67.9 deg (ss_cold), with the booster's unity-gain frequency at 57 MHz at ff, and the channel step ratio
+  stayed 1.0055 to 1.0069 at ss_cold and ff.
