@@ -191,15 +191,15 @@ single blocks.
        that same cell. The differential, common-mode, CMFB and booster loops are measured in the transfer and the hold
        state, with the real comparator as load.
      - ota bench at every corner on the extracted core (pm_deg and each loop's margin), and core_gain in
-       signoff/nowtap_core.toml
+       signoff/nowtap_core.toml; the NMOS booster loop reads 57.4 deg at ff on the extracted core (signoff/pending)
    * - S7
      - The SC CMFB refreshed against vbp, which does not give the top devices their real current, so 24.6 mV of common
        mode error remained at ss_cold.
      - serious
      - The CMFB refreshes against the top gate of eighth-scale replicas of the half circuit at its real node voltages,
        and is preset to it during reset.
-     - startup bench at every corner (cm_error_mv, warm_cycles); on the extracted core warm_cycles is still 26 at
-       ss_cold (signoff/pending)
+     - startup bench at every corner (cm_error_mv, warm_cycles); on the extracted core cm_error_mv is 22.3 and
+       warm_cycles 26 at ss_cold, from wiring on one side's refresh nodes (signoff/pending)
    * - m6
      - The channel bench read v0_mv 5 ns before reset release.
      - minor

@@ -42,38 +42,40 @@ negative half of every row mirrors the positive half about a central trunk spine
 
 ![Integrator core layout](doc/integrator_layout.png)
 
-| Item | Figure (checks and extraction of the drawn core after the repair, signoff run of signoff/nowtap_core.toml) |
+| Item | Figure (checks and extraction of the drawn core, commit f459291) |
 |---|---|
-| Size | 141.0 x 422.0 um |
+| Size | 136.5 x 411.8 um (56,189 um2) |
 | DRC | no violation in the kit's KLayout decks |
 | LVS | 167 devices and 23 ports match |
-| Wiring capacitance | 2,049 fF in all, sump 143.6 and sumn 144.5 fF, outp 174.4 and outn 175.0 fF, none from sump to sumn |
+| Wiring capacitance | 2,058 fF in all, sump 142.8 and sumn 143.6 fF, outp 169.4 and outn 169.9 fF, sump to sumn 8.5 fF |
 | Extracted devices | 233 MOS (one a finger), 8 rppd, 91 cap_cmim of which 36 are dummies |
 
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit f459291 with an empty HOME, where every bench
-simulated the extracted integrator core and the other blocks as schematics. That run ended with SIGNOFF FAIL, because
-the NMOS booster loop had 57.4 degrees of margin at ff on the extracted core. The next commit repairs that loop and the
-CMFB's coupling to phi1_b (doc/failures.md), and its figures in the last column come from `signoff sim` and
-`signoff run signoff/nowtap_core.toml` runs of the repaired tree, not from CI. The whole channel runs with the controller
-in the loop through ngspice's d_cosim on Icarus.
+simulated the extracted integrator core and the other blocks as schematics. The run took 90 minutes of wall time and
+ended with SIGNOFF FAIL for two reasons, both corrected since: ota_stability at ff was not on the pending list, where
+it now stands with cmfb_startup and cmfb_warmup at ss_cold, and the planted fault sampling_unit_missing was not caught,
+because its patch left a unit out of the schematic but not out of the drawn array that the benches simulate. The last column gives a repair of the booster and the CMFB layout that was
+tried in `signoff sim` and `signoff run signoff/nowtap_core.toml` runs but is not landed, because the measure run
+could not be repeated on the changed core in the time left (doc/failures.md). The whole channel runs with the
+controller in the loop through ngspice's d_cosim on Icarus.
 
-| Row | Limit | Figure, CI run of f459291 | Corners | Bench | After the repair |
+| Row | Limit | Figure, CI run of f459291 | Corners | Bench | Repair tried, not landed |
 |---|---|---|---|---|---|
 | measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | 0.078 (Ncal 129, Nraw 64, reading 10.078 mV) | tt | measure | not rerun |
 | supply_current | at most 0.6 mA | 0.257 mA | tt | measure | not rerun |
-| channel_code: count at +100 mV | 11 to 13 | 12 at every corner | all five | channel | 12 at tt, ss_cold, ff |
-| channel_count: count minus prediction | at most 1 | 0 at every corner | all five | channel | 0 |
+| channel_code: count at +100 mV | 11 to 13 | 12 at every corner | all five | channel | 12 at ss_cold and ff, booster repair alone |
+| channel_count: count minus prediction | at most 1 | 0 at every corner | all five | channel | 0 there |
 | channel_clipping: last step ratio | at least 0.9 | 0.9979 (ff_hot) to 1.0002 (ff) | all five | channel | |
 | channel_first_step (own row) | 0.9 to 1.1 | 0.9972 (ss) to 1.0069 (ff_hot) | all five | channel | |
-| channel_step (own row): mean of four steps over the capacitor step | 0.95 to 1.05 | 1.0049 (ss) to 1.0076 (ff_hot) | all five | channel | 1.0055 to 1.0069 at ss_cold and ff |
+| channel_step (own row): mean of four steps over the capacitor step | 0.95 to 1.05 | 1.0049 (ss) to 1.0076 (ff_hot) | all five | channel | 1.0055 to 1.0069 at ss_cold and ff, booster repair alone |
 | ota_gain | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota | 70.4 to 85.5 |
 | ota_stability | at least 60 deg | 57.4 (ff), not met; 60.3 (ff_hot) to 66.7 (ss_cold) | all five | ota | 61.3 (ff) to 67.9 (ss_cold) |
-| cmfb_startup | at most 20 mV | 22.3 at ss_cold, not met; 1.9 (ff) to 2.9 (ss) | all five | startup | 8.3 at ss_cold, 1.1 to 1.2 at ff and tt |
+| cmfb_startup | at most 20 mV | 22.3 at ss_cold, not met; 1.9 (ff) to 2.9 (ss) | all five | startup | 8.26 at ss_cold, 1.06 (ff) to 1.63 (ss) elsewhere |
 | cmfb_warmup (own row) | at most 24 cycles | 26 at ss_cold, not met; 1 elsewhere | all five | startup | 26 at ss_cold, not met |
-| hold_sum_cm_drift (own row) | at most 20 mV | 1.60 (ss) to 7.51 (ff_hot) | all five | hold | |
-| hold_minus5_step (own row) | at least 0.5 | 0.955 (ss_cold) to 0.983 (tt) | all five | hold | |
+| hold_sum_cm_drift (own row) | at most 20 mV | 1.60 (ss) to 7.51 (ff_hot) | all five | hold | 0.86 (ss_cold) to 7.67 (ff_hot) at ss, ss_cold and ff_hot |
+| hold_minus5_step (own row) | at least 0.5 | 0.955 (ss_cold) to 0.983 (tt) | all five | hold | 0.938 (ff_hot) to 0.967 (ss_cold) there |
 | comparator_threshold (own row) | at most 2 mV | 0.061 (ss) to 0.312 (ff) | all five | threshold | unchanged block |
 | delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.917 (ss) to 1.093 (tt) | all five | delay | unchanged blocks |
 | delay_monotonic | 1 | 1 | all five | delay | |
@@ -104,10 +106,10 @@ The trim search chose the codes of benches/trim_codes.csv again after the delay 
 
 ### Crossings
 
-`make crossings` ran the ota, startup, hold and threshold benches once on the extracted core of f459291 (outside CI,
-before the repair of the booster and CMFB), with the passives at the other extreme from the transistors, at 1.08 V and
-both ends of the temperature range. cmfb_startup (20.9 mV) and cmfb_warmup (26 cycles) were missed with ss devices,
-bcs passives and -40 C, for the same reason as at ss_cold. Every other row that those benches feed was met.
+`make crossings` ran the ota, startup, hold and threshold benches once on the extracted core of f459291 (outside CI),
+with the passives at the other extreme from the transistors, at 1.08 V and both ends of the temperature range.
+cmfb_startup (20.9 mV) and cmfb_warmup (26 cycles) were missed with ss devices, bcs passives and -40 C, for the same
+reason as at ss_cold. Every other row that those benches feed was met.
 
 | Crossing | dc_gain_db | pm_deg | cm_error_mv | warm_cycles | sum_cm_drift_mv | minus5_step_ratio | threshold_error_mv |
 |---|---|---|---|---|---|---|---|
@@ -150,7 +152,9 @@ of signoff/nowtap.limits.toml, an exact copy of the locked specification rows, o
 signoff/nowtap.toml names, and signoff/nowtap_core.toml holds the drawn integrator core to its own locked row
 (signoff/nowtap_core.limits.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 all that failed is on the pending list. The planted faults are [[fault]] entries in the configurations, with their
-patches in tests/faults/.
+patches in tests/faults/: latch_half_width (one latch NMOS at half width, caught by comparator_threshold),
+sampling_unit_missing (a sampling unit left out of each side in the schematic and the array, caught by mc_10mv at
+2.1 mV in a two-seed run) and tap_via_missing (the n-taps' vias left out of the core's layout, caught by LVS).
 
 ## Run times
 
@@ -179,7 +183,7 @@ schematic runs.
 The hold deck's trtol=20 read the drift within 0.07 mV and the -5 mV steps within 0.01 mV of gear at tt, ss_cold and
 ff on the schematic. The channel deck with trap and KLU counted 12 where the gear deck did, and their held integrator
 outputs over 13 cycles differed by at most 0.006 mV. Looser settings on the whole channel stopped with 'timestep too
-small' (reltol 1e-3, and trtol=20 on the measure deck at 1.081 us). The whole `.ci/run` of f459291 took CI_WALL of
+small' (reltol 1e-3, and trtol=20 on the measure deck at 1.081 us). The whole `.ci/run` of f459291 took 5,417 s (90 minutes) of
 wall time on eight cores, against the 30-minute aim, almost all of it the measure run, which no other bench shares.
 
 ## Repository

@@ -380,10 +380,11 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   Leaving out only the wiring capacitors of the CMFB's refresh nodes (csop, cscp, cson, cscn) read 6.88 mV, leaving
   out only the 2.05 fF from phi1_b to csop read 10.9 mV, and that one with the 4.9 fF from int_reset to cson read
   8.6 mV. Neither coupling has a partner on the other side, so the two sides were not routed alike there.
-- Fix: the refresh nodes csop and cscp (and their partners) join the sensitive nets of the layout script, which
-  shields and spaces their tracks. Both couplings went below 1 fF, and the startup bench at ss_cold read 8.26 mV
-  (met). warm_cycles still reads 26 there, because the common mode moves 10.4 mV at reset release, so cmfb_warmup at
-  ss_cold stays open after this first repair.
+- Attempt 1, not landed: the refresh nodes csop and cscp (and their partners) joined the sensitive nets of the
+  layout script, which shields and spaces their tracks (the core grew to 141.0 x 422.0 um). Both couplings went
+  below 1 fF, and the startup bench read 8.26 mV at ss_cold and 1.06 to 1.63 mV at the other corners. warm_cycles
+  still read 26 at ss_cold, because the common mode moved 10.4 mV at reset release. The change waits for a measure run
+  on the changed core, which takes 76 minutes, so cmfb_startup and cmfb_warmup at ss_cold stay open.
 
 ## Booster loop margin of 57.4 deg at ff on the extracted core
 
@@ -391,6 +392,16 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   60.3 at ff_hot, and the differential loop in hold 59.8 deg at ff, against 62.9 deg worst on the schematic.
 - Cause: the extraction's wiring capacitance on the fold nodes and the booster outputs lowered the booster loop's
   second pole.
-- Fix: the NMOS booster's compensation capacitor from 80 to 100 fF. The nowtap_core run then read pm_deg from
-  61.3 (ff) to 67.9 deg (ss_cold), with the booster's unity-gain frequency at 57 MHz at ff, and the channel step ratio
-  stayed 1.0055 to 1.0069 at ss_cold and ff.
+- Attempt 1, not landed: the NMOS booster's compensation capacitor from 80 to 100 fF. A run of
+  signoff/nowtap_core.toml then read pm_deg from 61.3 (ff) to 67.9 deg (ss_cold), with DRC and LVS clean and the
+  booster's unity-gain frequency at 57 MHz at ff, and the channel step ratio stayed 1.0055 to 1.0069 at ss_cold and
+  ff. It waits for a measure run on the changed core, so ota_stability at ff stays open.
+
+## Planted sampling-unit fault not caught on the extracted core
+
+- Seen in: the clean-clone CI run of f459291, where sampling_unit_missing left spec:mc_10mv met at every seed.
+- Cause: its patch took the fifth unit of each side out of the front end's schematic only, while every bench of
+  signoff/nowtap.toml simulates the extraction of the drawn array, which still held five.
+- Fix: the patch also draws those array positions as dummies, and the fault rebuilds the layout (build = "make
+  layout"). A two-seed mc run of the patched tree read mc_10mv at 2.09 and 2.15 mV.
+
