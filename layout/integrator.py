@@ -783,8 +783,7 @@ def build():
         for net, x, *rest in pins:
             channel.add(net, x, below, rest[0] if rest else None)
 
-    # nets and trunks: one first pass with the rows at the spine, to learn which nets need trunks
-    for kind, item in items:
+    def fill_item(kind, item):
         if kind == "mos":
             fill(item.channels[0], item.pins("down"), False)
             fill(item.channels[1], item.pins("up"), True)
@@ -793,6 +792,10 @@ def build():
         else:
             fill(item[0].channel, item[0].pins(), True)
             fill(item[1].channel, item[1].pins(), False)
+
+    # nets and trunks: one first pass with the rows at the spine, to learn which nets need trunks
+    for kind, item in items:
+        fill_item(kind, item)
     seen = {}
     for channel in channels:
         for net in channel.nets():
@@ -855,14 +858,7 @@ def build():
             offset = grid(max(passing) + SPINE_MARGIN, 0.01)
         for row in rows:
             row.offset = offset
-        if kind == "mos":
-            fill(item.channels[0], item.pins("down"), False)
-            fill(item.channels[1], item.pins("up"), True)
-        elif kind == "caps":
-            fill(item.channel, item.pins(), True)
-        else:
-            fill(item[0].channel, item[0].pins(), True)
-            fill(item[1].channel, item[1].pins(), False)
+        fill_item(kind, item)
     turns = {}   # running imbalance of stub crossings, by positive net
     for channel in channels:
         channel.pack(trunk_x, partners, turns)

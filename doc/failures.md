@@ -309,9 +309,13 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Seen in: the delay bench on the extracted core at all five corners, which stopped with "unknown subckt: xfe ...
   frontend", and the channel bench's prediction, which looked for the frontend subcircuit and capacitors named xcsp.
 - Cause: both benches reached inside the integrator by subcircuit and instance names of the schematic.
-- Fix: the delay bench loads phasegen with the whole integrator held in reset, and the channel bench flattens the
-  integrator with the extraction's names and finds Cs, the pedestal unit, Cf and the pedestal divider by the nets
-  that they join. Both the schematic and the extraction give a predicted count of 12 at +100 mV.
+- Fix: the channel bench flattens the integrator with the extraction's names and finds Cs, the pedestal unit, Cf and
+  the pedestal divider by the nets that they join. Both the schematic and the extraction give a predicted count of 12
+  at +100 mV. The delay bench first loaded phasegen with the whole extracted integrator held in reset, but its search
+  took 2.2 times the CPU (151 s against 73 s at ss), every corner ran past the bench's 20 minutes, and at ss the first
+  codes of the sweep read steps of 1.85 and 1.57 ns while the OTA's bias settled. It now reads the front end's
+  schematic (spice/frontend.spice) as phasegen's load, as before the core was drawn, and chose the codes of
+  benches/trim_codes.csv at every corner again.
 
 ## Layout of the integrator core
 
