@@ -428,7 +428,8 @@ class CapRow:
 # Every net of the positive side has its partner on the negative side. Partners get mirror-image trunks and
 # share a track where their spans do not overlap, so the two sides see the same wires.
 SIDE_PREFIXES = [("xota.xbnp.", "xota.xbnn."), ("xota.xbpp.", "xota.xbpn.")]
-SENSITIVE = ["sump", "outp", "xfront.topp", "xfront.botp", "xfront.pedp", "xota.foldp", "xota.srcp"]
+SENSITIVE = ["sump", "outp", "xfront.topp", "xfront.botp", "xfront.pedp", "xota.foldp", "xota.srcp", "xota.xcmfb.csop",
+             "xota.xcmfb.cscp"]
 
 
 def partner(net, nets):

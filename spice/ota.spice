@@ -65,7 +65,7 @@ xmo1 m1 d1 vssa vssa sg13_lv_nmos w=0.6u l=0.3u
 xmo2 out d2 vssa vssa sg13_lv_nmos w=0.6u l=0.3u
 xmpd m1 m1 vdda vdda sg13_lv_pmos w=1.2u l=0.3u
 xmpo out m1 vdda vdda sg13_lv_pmos w=1.2u l=0.3u
-xcc out vssa cap_cmim w=7.2u l=7.2u  ; 80 fF, 60 deg in the booster loop at ff and -40 C
+xcc out vssa cap_cmim w=8.1u l=8.1u  ; 100 fF, 60 deg in the booster loop at ff and -40 C on the extracted core
 .ends ota_boost_n
 
 
