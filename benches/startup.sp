@@ -5,10 +5,17 @@ nowtap startup: supply ramp with int_reset asserted, CMFB settling and the start
 .include ../spice/comparator.spice
 .include ../spice/delay_dac.spice
 
-.param tcyc=160n tedge=150p tbase=2n tramp=10u
+.param tcyc=160n tedge=150p tbase=2n tramp=1u
 .param nrel=24 trel={tramp+120n+nrel*tcyc} tcm={tramp+32*tcyc}
 
+* Trapezoidal integration with KLU took 13 to 19% of the CPU time away at tt and ss_cold, with the common mode within
+* 0.006 mV and the start value within 0.002 mV of the gear run. A 20 ns step limit saved less and moved both by up
+* to 0.04 mV, so the 1 ns print step stays the limit.
+.option method=trap klu
+
 * SUPPLIES
+* The common mode at cycle 32 depends a little on the ramp. At ss_cold a 1 us ramp reads it 0.4 mV above a 10 us
+* one, and at tt both read the same.
 vsup vdda_s 0 pwl(0 0 {tramp} {vdd})
 rsup vdda_s vdda 0.5
 vss vssa 0 0
