@@ -18,11 +18,12 @@ nowtap hold: summing-node common mode over a zero-input calibration, and the -5 
 * the steps 0.0002 mV from the gear run.
 .option method=trap
 
-* Almost every time point sits on a phase edge, where the truncation error sets the step. Three times the default
-* trtol and a 20 ns step limit in place of the 2 ns that the print step set take 30% of the Newton iterations away,
-* and KLU another 3% of the CPU time. Against the gear run the drift then reads within 0.08 mV and the steps within
-* 0.01 mV at tt, ss_cold and ff.
-.option trtol=20 klu
+* Almost every time point sits on a phase edge, where the truncation error sets the step. The 130 zero-input cycles
+* and the near-threshold sequence leave no simulated time to cut, so trtol is loosened to 40, with KLU and a 20 ns
+* step limit. On the extracted core this takes 10 to 22% of the iterations away from trtol=20. Against the gear run
+* the drift reads 0.31 mV off at tt and 1.07 mV at ff (0.10 and 0.96 mV at trtol=20), and the near-threshold step
+* 0.01 and 0.12 mV. reltol=2e-4 saved as much and stopped with 'timestep too small' at tt.
+.option trtol=40 klu
 
 * SUPPLIES
 vsup vdda_s 0 {vdd}
