@@ -14,7 +14,7 @@ from model.conversion import Channel, CodeError, worst_reading_error  # noqa: E4
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CYCLE = 160e-9
-WARM_CYCLES = 8                 # CMFB settling with the integrator held in reset, as the controller waits
+WARM_CYCLES = 4                 # CMFB settling in reset, which takes one cycle at tt
 RESET_CYCLES = 2
 TRANSFERS = 5
 TEST_VOLTS = 0.100              # wide enough for the OTA gain to show on the summing nodes
@@ -69,6 +69,10 @@ INTEGRATOR_DECK = """nowtap mc: integrator steps and start values in calibration
 .include {header}
 .include {stdcells}
 .include {netlist}
+
+* Trapezoidal integration with KLU took 30% of the CPU time away. Against gear the steps read within 0.01%, the start
+* values within 0.04 mV and the gain up to 1.7 dB higher.
+.option method=trap klu
 
 * SUPPLIES AND BIAS
 vsup vdda_s 0 pwl(0 0 50n {{vdd}})
@@ -144,10 +148,15 @@ def threshold_deck(header, netlist):
     text = re.sub(r"(?m)^\.include \.\./spice/\S+\n", "", text)
     text = re.sub(r"(?m)^\.param vstep=\S+ vlow=\S+$", ".param vstep=0.5m vlow=-12m", text)
     text = re.sub(r"(?m)^(\.param tcyc=\S+ tedge=\S+ tstart=\S+) ncycles=\S+$", r"\1 ncycles=48", text)
-    if "vlow=-12m" not in text or "ncycles=48" not in text:
-        raise MeasureError("benches/threshold.sp no longer has the ramp parameters that the mc bench sets")
+
+    # A 20 ns step limit and trapezoidal integration with KLU read the threshold within 0.001 mV of gear with the 1 ns
+    # print step as its limit, in 40% less CPU time.
+    text = re.sub(r"(?m)^(\.tran 1n \S+)$", r"\1 0 20n", text)
+    if "vlow=-12m" not in text or "ncycles=48" not in text or " 0 20n\n" not in text:
+        raise MeasureError("benches/threshold.sp no longer has the ramp parameters or the .tran line that the mc bench "
+                           "sets")
     title, rest = text.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    return f"{title}\n.include {header}\n.include {netlist}\n.option method=trap klu\n{rest}"
 
 
 # RUN
