@@ -14,15 +14,16 @@ nowtap hold: summing-node common mode over a zero-input calibration, and the -5 
 * supply failed at ss_cold.
 .option rshunt=1e12
 
-* Trapezoidal integration alone ran the 24 us in 336 CPU s at tt against 436 with gear, with the drift 0.06 mV and
-* the steps 0.0002 mV from the gear run.
+* On the schematic, trapezoidal integration alone ran the 24 us in 336 CPU s at tt against 436 with gear, with the
+* drift 0.06 mV and the steps 0.0002 mV from the gear run.
 .option method=trap
 
 * Almost every time point sits on a phase edge, where the truncation error sets the step. The 130 zero-input cycles
 * and the near-threshold sequence leave no simulated time to cut, so trtol is loosened to 40, with KLU and a 20 ns
 * step limit. On the extracted core this takes 10 to 22% of the iterations away from trtol=20. Against the gear run
-* the drift reads 0.31 mV off at tt and 1.07 mV at ff (0.10 and 0.96 mV at trtol=20), and the near-threshold step
-* 0.01 and 0.12 mV. reltol=2e-4 saved as much and stopped with 'timestep too small' at tt.
+* the drift reads within 0.31 mV at tt, ss_cold and ff_hot and 1.07 mV off at ff (0.96 mV at trtol=20), and the
+* near-threshold step within 0.12 mV (0.05 mV at trtol=20). reltol=2e-4 saved as much and stopped with 'timestep too
+* small' at tt.
 .option trtol=40 klu
 
 * SUPPLIES
