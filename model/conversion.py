@@ -69,7 +69,8 @@ class Channel:
 
 def worst_reading_error(raw, calibration, vin, phases=8):
     """Largest |reading - vin| over start values spread across one step, and the codes that gave it."""
-    shares = np.arange(phases) / phases
+    # The last share sits just short of a whole step, so that a code edge late in the step is not missed.
+    shares = np.append(np.arange(phases) / phases, 1 - 1e-6)
     raw_codes = [replace(raw, start_volts=raw.start_volts + share * raw.step_volts(vin)).count(vin)
                  for share in shares]
     cal_codes = [replace(calibration, start_volts=calibration.start_volts + share * calibration.step_volts(0.0))

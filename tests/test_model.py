@@ -106,6 +106,13 @@ def test_the_worst_reading_spans_one_code():
     assert abs(nraw - ncal) == 1
 
 
+def test_a_code_edge_late_in_the_step_is_found():
+    late_edge = Channel(threshold_volts=0.4 + 0.95 * 5 / 16 * 0.010)
+    error, nraw, ncal = worst_reading_error(late_edge, late_edge, 0.0)
+    assert error == pytest.approx(1.28 * (1 / 128 - 1 / 129))
+    assert abs(nraw - ncal) == 1
+
+
 def test_a_threshold_on_a_step_boundary_gives_one_code():
     assert worst_reading_error(Channel(), Channel(), 0.0) == (0.0, 128, 128)
 
