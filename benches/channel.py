@@ -208,9 +208,8 @@ xstart start_raw busy_o done_o vdda 0 sg13g2_nor2_1
 vstart start 0 0
 
 * The stop time leaves room for the warm-up and a count of {count_max}, and the run ends once done has risen and
-* frame has fallen. The 100 ps step limit carries the run past the 'timestep too small' stop that met the strobe
-* leaving a base stage at ss (doc/failures.md).
-.tran 5n {{release + {cycles} * 160n + 22 * 40n}} 0 100p
+* frame has fallen.
+.tran 5n {{release + {cycles} * 160n + 22 * 40n}}
 .control
 save v(vdda_s) v(int_reset) v(frame_o) v(dout_o) v(done_o) v(xdut.outp) v(xdut.outn)
 stop when v(done_o) > {half_supply} when v(frame_o) < {low_supply}
