@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -191,3 +192,20 @@ def test_a_flat_extraction_gives_the_same_counts():
     assert channel.predicted_step(extracted()) == pytest.approx(channel.predicted_step(netlist()))
     assert channel.predicted_count(extracted(), tap_volts=0.0) == 128
     assert channel.predicted_count(extracted(feedback=8), tap_volts=0.0) == 64
+
+
+def test_the_pacer_caps_the_step_in_its_windows_only(tmp_path):
+    text = channel.DECK.format(header="", netlist="", root="", tap_volts=0.1, stdcells="", trim=6, base=3,
+                               count_max=20, cycles=33, half_supply=0.6, low_supply=0.12)
+    pacer = text[text.index("* STEP PACER"):].split("\n\n")[0]
+    deck = ["pacer windows", ".param release=400n", pacer, ".tran 5n 1.1u", ".control", "run",
+            "wrdata pacer.txt v(pacer_phase)", ".endc", ".end"]
+    (tmp_path / "pacer.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "pacer.sp"], cwd=tmp_path, capture_output=True, timeout=60, check=True)
+    time = np.loadtxt(tmp_path / "pacer.txt", ndmin=2)[:, 0]
+    steps, ends = np.diff(time), time[1:]
+    phase = ((ends - 420e-9) % 160e-9) * 1e9
+    inside = ((phase > 158.3) | (phase < 0.4) | ((phase > 14.3) & (phase < 18.9))) & (ends > 500e-9)
+    assert inside.sum() > 100
+    assert steps[inside].max() < 0.21e-9
+    assert np.median(steps[~inside & (ends > 500e-9)]) > 1e-9
