@@ -208,9 +208,9 @@ xstart start_raw busy_o done_o vdda 0 sg13g2_nor2_1
 vstart start 0 0
 
 * STEP PACER
-* Without a step limit the strobe's passes out of the base stages stopped the run with 'timestep too small' at ss
-* (rising edge, up to 1.4 ns before s0) and at ff (falling edge, 17 ns after s0), see doc/failures.md. A whole-run
-* 100 ps limit cost twice the CPU time, so a triangle source puts a temporary breakpoint every 200 ps in those two
+* Without a step limit the run stopped with 'timestep too small' as the strobe left the base stages, at ss on its
+* rising edge (up to 1.4 ns before s0) and at ff on its falling edge (17 ns after s0). A 100 ps limit on the whole
+* run cost 1.3 to 1.8 times the CPU time, so a triangle source puts a temporary breakpoint every 200 ps in those two
 * windows only, from s0 - 2 ns to s0 + 0.5 ns and from s0 + 14 ns to s0 + 19 ns. The s0 edges fall at release +
 * 20 ns + k * 160 ns. Temporary breakpoints, unlike those of a PWL source, do not cut the next step to a tenth.
 * The origin is a parameter because ngspice expands a brace expression in a B source without brackets.
