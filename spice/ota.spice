@@ -95,22 +95,22 @@ xccn outn cmfb cap_cmim w=8.1u l=8.1u
 * Charged to vcmo - vref in phi1 and placed across the sense capacitors in phi2.
 xcsp csop cscp cap_cmim w=8.1u l=8.1u  ; 100 fF, halves the common-mode error per cycle
 xcsn cson cscn cap_cmim w=8.1u l=8.1u
-xnr1 csop phi1 vcmo vssa sg13_lv_nmos w=0.5u l=0.13u
-xpr1 csop phi1_b vcmo vdda sg13_lv_pmos w=1u l=0.13u
-xnr2 cscp phi1 vref vssa sg13_lv_nmos w=0.5u l=0.13u
-xpr2 cscp phi1_b vref vdda sg13_lv_pmos w=1u l=0.13u
-xnr3 cson phi1 vcmo vssa sg13_lv_nmos w=0.5u l=0.13u
-xpr3 cson phi1_b vcmo vdda sg13_lv_pmos w=1u l=0.13u
-xnr4 cscn phi1 vref vssa sg13_lv_nmos w=0.5u l=0.13u
-xpr4 cscn phi1_b vref vdda sg13_lv_pmos w=1u l=0.13u
-xns1 csop phi2 outp vssa sg13_lv_nmos w=0.5u l=0.13u
-xps1 csop phi2_b outp vdda sg13_lv_pmos w=1u l=0.13u
-xns2 cscp phi2 cmfb vssa sg13_lv_nmos w=0.5u l=0.13u
-xps2 cscp phi2_b cmfb vdda sg13_lv_pmos w=1u l=0.13u
-xns3 cson phi2 outn vssa sg13_lv_nmos w=0.5u l=0.13u
-xps3 cson phi2_b outn vdda sg13_lv_pmos w=1u l=0.13u
-xns4 cscn phi2 cmfb vssa sg13_lv_nmos w=0.5u l=0.13u
-xps4 cscn phi2_b cmfb vdda sg13_lv_pmos w=1u l=0.13u
+xnr1 csop phi1 vcmo vssa sg13_lv_nmos w=1u l=0.13u  ; 130 kohm with its PMOS at ss, -40 C; twice as wide shifts the ff common mode 4 mV
+xpr1 csop phi1_b vcmo vdda sg13_lv_pmos w=2u l=0.13u
+xnr2 cscp phi1 vref vssa sg13_lv_nmos w=1u l=0.13u
+xpr2 cscp phi1_b vref vdda sg13_lv_pmos w=2u l=0.13u
+xnr3 cson phi1 vcmo vssa sg13_lv_nmos w=1u l=0.13u
+xpr3 cson phi1_b vcmo vdda sg13_lv_pmos w=2u l=0.13u
+xnr4 cscn phi1 vref vssa sg13_lv_nmos w=1u l=0.13u
+xpr4 cscn phi1_b vref vdda sg13_lv_pmos w=2u l=0.13u
+xns1 csop phi2 outp vssa sg13_lv_nmos w=1u l=0.13u  ; as the refresh switches, which set the settling at ss, -40 C
+xps1 csop phi2_b outp vdda sg13_lv_pmos w=2u l=0.13u
+xns2 cscp phi2 cmfb vssa sg13_lv_nmos w=1u l=0.13u
+xps2 cscp phi2_b cmfb vdda sg13_lv_pmos w=2u l=0.13u
+xns3 cson phi2 outn vssa sg13_lv_nmos w=1u l=0.13u
+xps3 cson phi2_b outn vdda sg13_lv_pmos w=2u l=0.13u
+xns4 cscn phi2 cmfb vssa sg13_lv_nmos w=1u l=0.13u
+xps4 cscn phi2_b cmfb vdda sg13_lv_pmos w=2u l=0.13u
 
 * PRESET
 * During reset the CMFB node sits at vref and both outputs at vcmo, which is the state the loop settles to, so
