@@ -153,8 +153,9 @@ single blocks.
        is preset in reset). The whole-channel decks run trapezoidal integration with KLU at reltol 1e-4 and stop once
        the frame has gone out. The coarse pre-delay (D5) cuts the line's cost by about 40%. The last coarse tap
        drives a dummy inverter in place of rail-tied gate loads, after which the measure run at tt on the extracted
-       core went through. The budgets of the measure, channel, delay, hold and startup benches are not met on the
-       extracted core (signoff/pending).
+       core went through. On the extracted core the channel deck caps its step in two windows a cycle only, the
+       startup deck ramps in 1 us, and the startup, hold and mc decks run trapezoidal integration. The measure and
+       delay budgets are not met (signoff/pending).
      - measure bench at tt, channel bench at every corner, run-time table in the README
    * - S2
      - Four stacked saturation voltages left 0.28 V of the 1.08 V supply for 0.4 V of swing per side, so the plain
@@ -191,15 +192,16 @@ single blocks.
        that same cell. The differential, common-mode, CMFB and booster loops are measured in the transfer and the hold
        state, with the real comparator as load.
      - ota bench at every corner on the extracted core (pm_deg and each loop's margin), and core_gain in
-       signoff/nowtap_core.toml; the NMOS booster loop reads 57.4 deg at ff on the extracted core (signoff/pending)
+       signoff/nowtap_core.toml; the NMOS booster loop, 57.4 deg at ff on the first extraction, reads 61.3 deg with
+       its capacitor at 100 fF
    * - S7
      - The SC CMFB refreshed against vbp, which does not give the top devices their real current, so 24.6 mV of common
        mode error remained at ss_cold.
      - serious
      - The CMFB refreshes against the top gate of eighth-scale replicas of the half circuit at its real node voltages,
        and is preset to it during reset.
-     - startup bench at every corner (cm_error_mv, warm_cycles); on the extracted core cm_error_mv is 22.3 and
-       warm_cycles 26 at ss_cold, from wiring on one side's refresh nodes (signoff/pending)
+     - startup bench at every corner (cm_error_mv, warm_cycles); on the extracted core the refresh nodes are shielded
+       and the CMFB's switches sized for ss_cold, after which ss_cold reads 4.89 mV and 2 cycles
    * - m6
      - The channel bench read v0_mv 5 ns before reset release.
      - minor

@@ -42,50 +42,57 @@ negative half of every row mirrors the positive half about a central trunk spine
 
 ![Integrator core layout](doc/integrator_layout.png)
 
-| Item | Figure (checks and extraction of the drawn core, commit f459291) |
+| Item | Figure (checks and extraction of the drawn core, `signoff run signoff/nowtap_core.toml` of the repaired core) |
 |---|---|
-| Size | 136.5 x 411.8 um (56,189 um2) |
+| Size | 141.0 x 422.0 um (59,638 um2) |
 | DRC | no violation in the kit's KLayout decks |
 | LVS | 167 devices and 23 ports match |
-| Wiring capacitance | 2,058 fF in all, sump 142.8 and sumn 143.6 fF, outp 169.4 and outn 169.9 fF, sump to sumn 8.5 fF |
+| Wiring capacitance | 2,050 fF in all |
 | Extracted devices | 233 MOS (one a finger), 8 rppd, 91 cap_cmim of which 36 are dummies |
 
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit f459291 with an empty HOME, where every bench
 simulated the extracted integrator core and the other blocks as schematics. The run took 90 minutes of wall time and
-ended with SIGNOFF FAIL for two reasons, both corrected since: ota_stability at ff was not on the pending list, where
-it now stands with cmfb_startup and cmfb_warmup at ss_cold, and the planted fault sampling_unit_missing was not caught,
-because its patch left a unit out of the schematic but not out of the drawn array that the benches simulate. The last column gives a repair of the booster and the CMFB layout that was
-tried in `signoff sim` and `signoff run signoff/nowtap_core.toml` runs but is not landed, because the measure run
-could not be repeated on the changed core in the time left (doc/failures.md). The whole channel runs with the
-controller in the loop through ngspice's d_cosim on Icarus.
+ended with SIGNOFF FAIL for two reasons, both corrected since: ota_stability at ff was not on the pending list, and the
+planted fault sampling_unit_missing was not caught, because its patch left a unit out of the schematic but not out of
+the drawn array that the benches simulate. Three repairs followed: the NMOS booster's capacitor grew to 100 fF, the
+CMFB's refresh nodes are shielded in the layout, and the CMFB's switches are twice as wide (doc/failures.md). The last
+column gives the figures of `signoff sim` runs of the repaired core and benches on a shared machine, with the
+benches named in the run-time table below. The whole channel runs with the controller in the loop through ngspice's
+d_cosim on Icarus.
 
-| Row | Limit | Figure, CI run of f459291 | Corners | Bench | Repair tried, not landed |
+| Row | Limit | Figure, CI run of f459291 | Corners | Bench | After the repairs, signoff sim |
 |---|---|---|---|---|---|
-| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | 0.078 (Ncal 129, Nraw 64, reading 10.078 mV) | tt | measure | not rerun |
-| supply_current | at most 0.6 mA | 0.257 mA | tt | measure | not rerun |
-| channel_code: count at +100 mV | 11 to 13 | 12 at every corner | all five | channel | 12 at ss_cold and ff, booster repair alone |
-| channel_count: count minus prediction | at most 1 | 0 at every corner | all five | channel | 0 there |
-| channel_clipping: last step ratio | at least 0.9 | 0.9979 (ff_hot) to 1.0002 (ff) | all five | channel | |
-| channel_first_step (own row) | 0.9 to 1.1 | 0.9972 (ss) to 1.0069 (ff_hot) | all five | channel | |
-| channel_step (own row): mean of four steps over the capacitor step | 0.95 to 1.05 | 1.0049 (ss) to 1.0076 (ff_hot) | all five | channel | 1.0055 to 1.0069 at ss_cold and ff, booster repair alone |
-| ota_gain | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota | 70.4 to 85.5 |
-| ota_stability | at least 60 deg | 57.4 (ff), not met; 60.3 (ff_hot) to 66.7 (ss_cold) | all five | ota | 61.3 (ff) to 67.9 (ss_cold) |
-| cmfb_startup | at most 20 mV | 22.3 at ss_cold, not met; 1.9 (ff) to 2.9 (ss) | all five | startup | 8.26 at ss_cold, 1.06 (ff) to 1.63 (ss) elsewhere |
-| cmfb_warmup (own row) | at most 24 cycles | 26 at ss_cold, not met; 1 elsewhere | all five | startup | 26 at ss_cold, not met |
-| hold_sum_cm_drift (own row) | at most 20 mV | 1.60 (ss) to 7.51 (ff_hot) | all five | hold | 0.86 (ss_cold) to 7.67 (ff_hot) at ss, ss_cold and ff_hot |
-| hold_minus5_step (own row) | at least 0.5 | 0.955 (ss_cold) to 0.983 (tt) | all five | hold | 0.938 (ff_hot) to 0.967 (ss_cold) there |
+| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | 0.078 (Ncal 129, Nraw 64, reading 10.078 mV) | tt | measure | 0.154 (Ncal 130, Nraw 64), shielded core with the 100 fF booster |
+| supply_current | at most 0.6 mA | 0.257 mA | tt | measure | 0.257 mA, same run |
+| channel_code: count at +100 mV | 11 to 13 | 12 at every corner | all five | channel | 12 at every corner |
+| channel_count: count minus prediction | at most 1 | 0 at every corner | all five | channel | 0 at every corner |
+| channel_clipping: last step ratio | at least 0.9 | 0.9979 (ff_hot) to 1.0002 (ff) | all five | channel | 0.9970 (ff) to 1.0010 (ss) |
+| channel_first_step (own row) | 0.9 to 1.1 | 0.9972 (ss) to 1.0069 (ff_hot) | all five | channel | 0.9903 (ss) to 1.0083 (ff_hot) |
+| channel_step (own row): mean of four steps over the capacitor step | 0.95 to 1.05 | 1.0049 (ss) to 1.0076 (ff_hot) | all five | channel | 1.0040 (ss) to 1.0080 (ff) |
+| ota_gain | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota | 70.46 (ss) to 85.51 (ff) |
+| ota_stability | at least 60 deg | 57.4 (ff), not met; 60.3 (ff_hot) to 66.7 (ss_cold) | all five | ota | 61.26 (ff) to 67.86 (ss_cold) |
+| cmfb_startup | at most 20 mV | 22.3 at ss_cold, not met; 1.9 (ff) to 2.9 (ss) | all five | startup | 2.14 (ss) to 4.89 (ss_cold) |
+| cmfb_warmup (own row) | at most 24 cycles | 26 at ss_cold, not met; 1 elsewhere | all five | startup | 1 to 2 cycles |
+| hold_sum_cm_drift (own row) | at most 20 mV | 1.60 (ss) to 7.51 (ff_hot) | all five | hold | 0.047 (ss_cold) to 7.96 (ff) at ss_cold and ff |
+| hold_minus5_step (own row) | at least 0.5 | 0.955 (ss_cold) to 0.983 (tt) | all five | hold | 0.978 (ss_cold) and 1.044 (ff) |
 | comparator_threshold (own row) | at most 2 mV | 0.061 (ss) to 0.312 (ff) | all five | threshold | unchanged block |
 | delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.917 (ss) to 1.093 (tt) | all five | delay | unchanged blocks |
 | delay_monotonic | 1 | 1 | all five | delay | |
 | delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.034 (ff) to 0.259 (ff_hot) | all five | delay | |
 | delay_table (own row) | 1 | 1 | all five | delay | |
-| mc_zero: zero-input reading, 20 seeds | at most 0.5 mV | 0.043 to 0.093 | tt | mc | not rerun |
-| mc_10mv: 10 mV reading minus 10 mV, 20 seeds | at most 1 mV | 0.079 to 0.417 | tt | mc | not rerun |
-| mc_raw_offset (stretch) | reported | -2.52 to +0.82 mV | tt | mc | not rerun |
-| zero_residual (stretch) | at most 0.15 mV | 0.093 at worst | tt | mc | not rerun |
-| core_gain (drawn core) | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota in signoff/nowtap_core.toml | 70.4 to 85.5, SIGNOFF PASS for the core |
+| mc_zero: zero-input reading, 20 seeds | at most 0.5 mV | 0.043 to 0.093 | tt | mc | 0.066 to 0.178, three seeds |
+| mc_10mv: 10 mV reading minus 10 mV, 20 seeds | at most 1 mV | 0.079 to 0.417 | tt | mc | 0.251 to 0.405, three seeds |
+| mc_raw_offset (stretch) | reported | -2.52 to +0.82 mV | tt | mc | -0.77 to +0.60 mV, three seeds |
+| zero_residual (stretch) | at most 0.15 mV | 0.093 at worst | tt | mc | 0.178 at worst, not met at one of three seeds |
+| core_gain (drawn core) | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota in signoff/nowtap_core.toml | 70.46 to 85.51, SIGNOFF PASS for the core |
+
+The channel figures after the repairs come from runs at tt, ss and ff before the CMFB's switches were widened and at
+ss_cold and ff_hot after, and the hold figures from runs at ss_cold and ff only. The measure figure comes from the
+core before the switches were widened. The mc figures come from three seeds with the model's start-value spread
+reaching the end of the step, where a seed whose raw and calibration code edges lie a code apart reads two codes at
+its worst (doc/failures.md).
 
 The channel's prediction is the closed-form count from the capacitors and the pedestal divider in the simulated
 netlist, n (Cs Vin + Cp Vped) / Cf reaching 0.4 V, with the capacitors found by the nets they join, so it reads the
@@ -158,33 +165,36 @@ sampling_unit_missing (a sampling unit left out of each side in the schematic an
 
 ## Run times
 
-The whole-channel decks (channel and measure) run trapezoidal integration with KLU at reltol 1e-4 through a
-deck-level `.options` line, and the hold deck trapezoidal integration with KLU and trtol=20. Every other bench keeps
-gear at reltol 1e-4. The rig ramps the supply in 200 ns and releases reset at 400 ns, and the controller warms up for
-8 integrator cycles, twice the 4 that the startup bench needed at ss_cold on the schematic. Each whole-channel deck
-stops once the frame has gone out. The channel deck also limits its step to 100 ps, which carries it past the
-'timestep too small' stop that it met at ss without a limit (doc/failures.md). CPU times are ngspice's (`rusage all`)
-from the clean-clone CI run of f459291 on the extracted core, with up to eight runs sharing the machine's eight cores.
-The extraction holds one transistor a finger (233 in the integrator against 84 instances in its schematic), and every
-transistor is evaluated at every Newton iteration, so the block benches of the integrator cost 1.5 to 1.8 times their
-schematic runs.
+The whole-channel decks (channel and measure), the startup, hold and mc decks run trapezoidal integration with KLU at
+reltol 1e-4, and the delay, ota and threshold benches keep gear at reltol 1e-4. The rig ramps the supply in 200 ns
+and releases reset at 400 ns, and the controller warms up for 8 integrator cycles, where the startup bench needs 2 at
+worst. Each whole-channel deck stops once the frame has gone out. The channel deck caps its step with a temporary
+breakpoint every 200 ps from s0 - 2 ns to s0 + 0.5 ns and from s0 + 14 ns to s0 + 19 ns, where the strobe leaves the
+base stages, because without a cap it stopped with 'timestep too small' at ff (doc/failures.md). The extraction holds
+one transistor a finger (233 in the integrator against 84 instances in its schematic), and every transistor is
+evaluated at every Newton iteration. CPU times are ngspice's (`rusage all`) with up to eight runs sharing the
+machine's eight cores. The column of the CI run of f459291 gives the settings of that run, and the last column the
+`signoff sim` runs of the current benches on a shared machine.
 
-| Run | Options | Simulated | CPU time | CPU per us | Budget |
+| Run | Options now | Simulated | CPU time, CI run of f459291 | CPU time now, signoff sim | Budget |
 |---|---|---|---|---|---|
-| measure bench at tt | trap, KLU, reltol 1e-4 | 34.4 us, to the end of the frame | 4,548 s, 219,327 points | 132 s | 45 minutes, not met |
-| channel bench, each corner | trap, KLU, reltol 1e-4, 100 ps limit | 4.94 us | 1,096 (ss) to 1,220 s (ff), 65,654 to 70,806 points | 222 to 247 s | 12 minutes, not met |
-| delay bench, each corner (search and 32 codes) | gear, reltol 1e-4, 0.25 ns limit | two transients | 659 (ss) to 742 s (tt) | | 10 minutes, not met |
-| ota bench, each corner | gear, reltol 1e-4 | transient, then 22 AC runs of the probed copy | 61 to 74 s | | 3 minutes |
-| startup bench, each corner | gear, reltol 1e-4 | 32 cycles after the ramp | 175 (ss) to 211 s (ff_hot) | | 3 minutes, not met at tt, ss_cold, ff and ff_hot |
-| hold bench, each corner | trap, KLU, reltol 1e-4, trtol 20, 20 ns limit | 163 cycles | 279 (ss) to 339 s (ff) | | 5 minutes, not met at ff and ff_hot |
-| threshold bench, each corner | gear, reltol 1e-4 | 64 comparator cycles | 44 to 52 s | | 2 minutes |
-| mc bench, each seed | gear, reltol 1e-4 | integrator 29 cycles and threshold 48 cycles | about 125 and 37 s | | 2 minutes, not met |
+| measure bench at tt | trap, KLU | 34.4 us, to the end of the frame | 4,548 s (132 s a us), 219,327 points | 3,874 s (115 s a us), 220,585 points | 45 minutes, not met |
+| channel bench, each corner | trap, KLU, 200 ps breakpoints in two windows a cycle | 4.94 us | 1,096 (ss) to 1,220 s (ff) with a 100 ps limit | 550 (ss) to 667 s (ff), 25,527 to 28,488 points | 12 minutes |
+| delay bench, each corner (search and 32 codes) | gear, 0.25 ns limit | two transients | 659 (ss) to 742 s (tt) | not rerun | 10 minutes, not met |
+| ota bench, each corner | gear | transient, then 22 AC runs of the probed copy | 61 to 74 s | 49 to 65 s | 3 minutes |
+| startup bench, each corner | trap, KLU, 1 ns limit | 1 us ramp and 32 cycles | 175 (ss) to 211 s (ff_hot) with gear and a 10 us ramp | 81 (ss) to 103 s (ff) | 3 minutes |
+| hold bench, each corner | trap, KLU, trtol 40, 20 ns limit | 149 cycles (23.8 us) | 279 (ss) to 339 s (ff) with trtol 20 | 215 (ss_cold) to 243 s (ff) | 5 minutes |
+| threshold bench, each corner | gear | 64 comparator cycles | 44 to 52 s | not rerun | 2 minutes |
+| mc bench, each seed | trap, KLU; 1 ns limit in the integrator deck, 20 ns in the threshold deck | integrator 24 cycles and threshold 48 cycles | about 125 and 37 s with gear | about 64 and 23 s | 2 minutes |
 
-The hold deck's trtol=20 read the drift within 0.07 mV and the -5 mV steps within 0.01 mV of gear at tt, ss_cold and
-ff on the schematic. The channel deck with trap and KLU counted 12 where the gear deck did, and their held integrator
-outputs over 13 cycles differed by at most 0.006 mV. Looser settings on the whole channel stopped with 'timestep too
-small' (reltol 1e-3, and trtol=20 on the measure deck at 1.081 us). The whole `.ci/run` of f459291 took 5,417 s (90 minutes) of
-wall time on eight cores, against the 30-minute aim, almost all of it the measure run, which no other bench shares.
+Against gear at reltol 1e-4 on the extracted core, the startup deck read the common mode within 0.006 mV and the start
+value within 0.002 mV, and the mc decks the step ratio within 0.013%, the start value within 0.04 mV and the raw
+offset within 0.0043 mV. The hold deck's trtol=40 read the drift 0.31 (tt) to 1.07 mV (ff) off gear, against 0.96 mV
+at ff with trtol=20, and the near-threshold step within 0.12 mV. The channel deck's breakpoints read the settled
+output within 0.012 mV of gear, and the first step, read inside the comparator's kickback, 0.24 mV above it. Looser
+settings on the whole channel stopped with 'timestep too small' (reltol 1e-3, trtol=20 and chgtol=1e-13 on the measure
+deck). The whole `.ci/run` of f459291 took 5,417 s (90 minutes) of wall time on eight cores, against the 30-minute aim,
+almost all of it the measure run, which no other bench shares.
 
 ## Repository
 

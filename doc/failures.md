@@ -384,11 +384,26 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   Leaving out only the wiring capacitors of the CMFB's refresh nodes (csop, cscp, cson, cscn) read 6.88 mV, leaving
   out only the 2.05 fF from phi1_b to csop read 10.9 mV, and that one with the 4.9 fF from int_reset to cson read
   8.6 mV. Neither coupling has a partner on the other side, so the two sides were not routed alike there.
-- Attempt 1, not landed: the refresh nodes csop and cscp (and their partners) joined the sensitive nets of the
-  layout script, which shields and spaces their tracks (the core grew to 141.0 x 422.0 um). Both couplings went
-  below 1 fF, and the startup bench read 8.26 mV at ss_cold and 1.06 to 1.63 mV at the other corners. warm_cycles
-  still read 26 at ss_cold, because the common mode moved 10.4 mV at reset release. The change waits for a measure run
-  on the changed core, which takes 76 minutes, so cmfb_startup and cmfb_warmup at ss_cold stay open.
+- Fix: the refresh nodes csop and cscp (and their partners) joined the sensitive nets of the layout script, which
+  shields and spaces their tracks (the core grew to 141.0 x 422.0 um). Both couplings went below 1 fF, and the startup
+  bench read 8.26 mV at ss_cold and 1.06 to 1.63 mV at the other corners. warm_cycles still read 26 at ss_cold (next
+  entry). A measure run of the shielded core at tt (signoff sim of 7854b9e) read Ncal 130 and Nraw 64, an error of
+  0.154 mV.
+
+## CMFB warm-up of 26 cycles at ss_cold
+
+- Seen in: the startup bench at ss_cold on the shielded extracted core, with cm_error_mv 8.26 and warm_cycles 26.
+- Cause: the 0.5/1 um refresh and transfer switches of the CMFB have 261 kohm at ss and -40 C near 0.52 V (9.3 kohm at
+  tt), so a 22.5 ns phi1 took only about a third of the refresh capacitors' error out, and the 10 mV common-mode step
+  at reset release shrank by a tenth a cycle. After release the replica reference was within 0.2 mV of the top gate
+  voltage that the loop settles to, so the reference was not the cause.
+- Attempt 1, not kept: switches of 2/4 um read 4.13 mV and 2 cycles at ss_cold, but their charge moved the running
+  common mode about 6.5 mV off the preset at ff and ff_hot, which then read 26 cycles.
+- Fix (attempt 2): every refresh and transfer switch doubled to 1/2 um. The startup bench (1 us ramp, trapezoidal
+  integration) then read 2.14 (ss) to 4.89 mV (ss_cold) and 1 to 2 cycles at the five corners on the extracted core.
+  The common mode still moves 9.9 mV at reset release at ss_cold. What sets that step is not fully explained. About
+  1.3 mV of it is the preset sitting off vref and vref moving at release, and removing the preset switches made it
+  75 mV.
 
 ## Booster loop margin of 57.4 deg at ff on the extracted core
 
@@ -396,10 +411,10 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   60.3 at ff_hot, and the differential loop in hold 59.8 deg at ff, against 62.9 deg worst on the schematic.
 - Cause: the extraction's wiring capacitance on the fold nodes and the booster outputs lowered the booster loop's
   second pole.
-- Attempt 1, not landed: the NMOS booster's compensation capacitor from 80 to 100 fF. A run of
-  signoff/nowtap_core.toml then read pm_deg from 61.3 (ff) to 67.9 deg (ss_cold), with DRC and LVS clean and the
-  booster's unity-gain frequency at 57 MHz at ff, and the channel step ratio stayed 1.0055 to 1.0069 at ss_cold and
-  ff. It waits for a measure run on the changed core, so ota_stability at ff stays open.
+- Fix: the NMOS booster's compensation capacitor from 80 to 100 fF. A run of signoff/nowtap_core.toml then read
+  pm_deg from 61.3 (ff) to 67.9 deg (ss_cold), with DRC and LVS clean and the booster's unity-gain frequency at 57 MHz
+  at ff, and the channel step ratio stayed 1.0055 to 1.0069 at ss_cold and ff. With the wider CMFB switches it read
+  61.26 to 67.86 deg.
 
 ## Planted sampling-unit fault not caught on the extracted core
 
@@ -408,4 +423,51 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   signoff/nowtap.toml simulates the extraction of the drawn array, which still held five.
 - Fix: the patch also draws those array positions as dummies, and the fault rebuilds the layout (build = "make
   layout"). A two-seed mc run of the patched tree read mc_10mv at 2.09 and 2.15 mV.
+
+## Extracted-core benches over their CPU budgets
+
+- Seen in: the clean-clone CI run of f459291, where the startup bench took 175 to 211 CPU s a corner (180 s budget),
+  the hold bench 279 to 339 s (300 s), the mc bench about 162 s a seed (120 s) and the channel bench 1,096 to 1,220 s
+  a corner (720 s). The extraction holds one transistor a finger, 233 in the integrator against 84 instances in its
+  schematic, and every transistor is evaluated at every Newton iteration.
+- Startup: a fifth of the iterations went into the 10 us supply ramp. Attempt 1, kept: a 1 us ramp, with the readings
+  unchanged at tt and cm_error_mv 0.39 mV higher at ss_cold. Attempt 2, not kept: a 20 ns step limit saved less than
+  attempt 3 and moved the start value and the common mode by up to 0.04 mV. Attempt 3, kept: trapezoidal integration
+  with KLU, within 0.006 mV of gear on the common mode and 0.002 mV on the start value at four corners. signoff sim
+  then read 92 (ss_cold) to 110 s (ff).
+- Hold: the rows fix 130 zero-input transfers and the near-threshold sequence, so no simulated time could go.
+  Attempt 1, not kept: reltol=2e-4 stopped with 'timestep too small' at tt. Attempt 2, kept: trtol=40, which read the
+  drift 0.31 (tt) to 1.07 mV (ff) off the gear run (0.96 mV at ff with trtol=20) and the near-threshold step within
+  0.12 mV, for 223 (tt) to 243 s (ff) in signoff sim.
+- Mismatch: attempt 1, not kept: a 20 ns step limit moved the start value by 0.15 mV and the counts by one. Attempt 2,
+  kept: a warm-up of 4 cycles in place of 8 (every figure within 0.001 mV of the 8-cycle run), and trapezoidal
+  integration with KLU in both decks (step ratio within 0.013%, start value within 0.04 mV and raw offset within
+  0.0043 mV of gear), about 87 s a seed in signoff sim.
+- Channel: attempt 1, not kept: no step limit ran tt in 503 s but stopped with 'timestep too small' at ff, 17.2 ns
+  after an s0 edge as the strobe's falling edge left the base stages. Attempt 2, not kept: temporary breakpoints every
+  200 ps from s0 - 7 to s0 + 3 ns and from s0 + 13 to s0 + 21 ns passed ff in 835 s. Attempt 3, kept: the same
+  breakpoints from s0 - 2 to s0 + 0.5 ns and from s0 + 14 to s0 + 19 ns, 550 (ss) to 667 s (ff) in signoff sim at all
+  five corners. The first step is read in ck_eval, inside the comparator's kickback, where trapezoidal integration
+  without a step cap reads it 0.24 mV above gear, so first_step_ratio at tt moved from 1.0026 to 1.0073. At s2 + 15 ns
+  the two agree within 0.012 mV.
+
+## Measure bench over its CPU budget on the extracted core
+
+- Seen in: the clean-clone CI run of f459291 (4,548 CPU s at tt, 132 s a simulated microsecond) and a signoff sim run
+  of 7854b9e (3,874 s, 220,585 time points), against 45 minutes.
+- Cause: the 193 integrator cycles that the two counts need are all simulated, at about 26,900 Newton iterations a
+  microsecond of 3.9 to 5.1 ms each. In a 0.48 us window at tt, holding the delay line's input low took 34% of the
+  iterations away, and leaving out only the chains of the line stages, which stay quiet at tap code 0 (186 of about
+  1,000 transistors), took 22% of the CPU away.
+- Attempts: reltol 1e-3 stopped at 1.379 us, trtol=20 at 1.081 us and chgtol=1e-13 at 0.578 us, each with
+  'timestep too small', and clock edges of 20 ps in place of 100 ps saved 1% of the points.
+- Fix: open. The budget needs a line with fewer idle transistors.
+
+## Mismatch bench read a zero reading of exactly 0 at one seed
+
+- Seen in: an mc run of the trapezoidal decks, where seed 2 read zero_reading_mv 0.0000 with nraw_zero equal to ncal.
+- Cause: the model's start-value shares stopped at seven eighths of a step, so a code edge in the last eighth was
+  missed, and when the raw and the calibration edges both fell there every pair of shares gave the same count.
+- Fix: a ninth share just short of a whole step. A three-seed run then read zero_reading_mv 0.066 to 0.178 mV, where a
+  seed whose raw and calibration edges lie a code apart reads two codes at its worst.
 
