@@ -18,13 +18,11 @@ nowtap hold: summing-node common mode over a zero-input calibration, and the -5 
 * drift 0.06 mV and the steps 0.0002 mV from the gear run.
 .option method=trap
 
-* Almost every time point sits on a phase edge, where the truncation error sets the step. The 130 zero-input cycles
-* and the near-threshold sequence leave no simulated time to cut, so trtol is loosened to 40, with KLU and a 20 ns
-* step limit. On the extracted core this takes 10 to 22% of the iterations away from trtol=20. Against the gear run
-* the drift reads within 0.31 mV at tt, ss_cold and ff_hot and 1.07 mV off at ff (0.96 mV at trtol=20), and the
-* near-threshold step within 0.12 mV (0.05 mV at trtol=20). reltol=2e-4 saved as much and stopped with 'timestep too
-* small' at tt.
-.option trtol=40 klu
+* Almost every time point sits on a phase edge, where the truncation error sets the step. Three times the default
+* trtol, KLU and a 20 ns step limit take 30% of the Newton iterations away. On the extracted core the drift then reads
+* within 0.10 mV of the gear run at tt, ss_cold and ff_hot and 0.96 mV off at ff, and the near-threshold step within
+* 0.05 mV. trtol=40 saved another 10 to 22% but stopped with 'timestep too small' at ff with wcs passives at 105 C.
+.option trtol=20 klu
 
 * SUPPLIES
 vsup vdda_s 0 {vdd}

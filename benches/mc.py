@@ -148,15 +148,13 @@ def threshold_deck(header, netlist):
     text = re.sub(r"(?m)^\.include \.\./spice/\S+\n", "", text)
     text = re.sub(r"(?m)^\.param vstep=\S+ vlow=\S+$", ".param vstep=0.5m vlow=-12m", text)
     text = re.sub(r"(?m)^(\.param tcyc=\S+ tedge=\S+ tstart=\S+) ncycles=\S+$", r"\1 ncycles=48", text)
+    if "vlow=-12m" not in text or "ncycles=48" not in text:
+        raise MeasureError("benches/threshold.sp no longer has the ramp parameters that the mc bench sets")
 
-    # A 20 ns step limit and trapezoidal integration with KLU read the threshold within 0.001 mV of gear with the 1 ns
-    # print step as its limit, in 40% less CPU time.
-    text = re.sub(r"(?m)^(\.tran 1n \S+)$", r"\1 0 20n", text)
-    if "vlow=-12m" not in text or "ncycles=48" not in text or " 0 20n\n" not in text:
-        raise MeasureError("benches/threshold.sp no longer has the ramp parameters or the .tran line that the mc bench "
-                           "sets")
+    # The threshold deck keeps gear. With trapezoidal integration, KLU and a 20 ns limit it stopped with 'timestep too
+    # small' at one seed of twenty.
     title, rest = text.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n.option method=trap klu\n{rest}"
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 
 # RUN

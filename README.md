@@ -165,8 +165,8 @@ sampling_unit_missing (a sampling unit left out of each side in the schematic an
 
 ## Run times
 
-The whole-channel decks (channel and measure), the startup, hold and mc decks run trapezoidal integration with KLU at
-reltol 1e-4, and the delay, ota and threshold benches keep gear at reltol 1e-4. The rig ramps the supply in 200 ns
+The whole-channel decks (channel and measure), the startup and hold decks and the mc bench's integrator deck run
+trapezoidal integration with KLU at reltol 1e-4, and the delay, ota and threshold decks keep gear at reltol 1e-4. The rig ramps the supply in 200 ns
 and releases reset at 400 ns, and the controller warms up for 8 integrator cycles, where the startup bench needs 2 at
 worst. Each whole-channel deck stops once the frame has gone out. The channel deck caps its step with a temporary
 breakpoint every 200 ps from s0 - 2 ns to s0 + 0.5 ns and from s0 + 14 ns to s0 + 19 ns, where the strobe leaves the
@@ -178,19 +178,20 @@ machine's eight cores. The column of the CI run of f459291 gives the settings of
 
 | Run | Options now | Simulated | CPU time, CI run of f459291 | CPU time now, signoff sim | Budget |
 |---|---|---|---|---|---|
-| measure bench at tt | trap, KLU | 34.4 us, to the end of the frame | 4,548 s (132 s a us), 219,327 points | 3,874 s (115 s a us), 220,585 points | 45 minutes, not met |
-| channel bench, each corner | trap, KLU, 200 ps breakpoints in two windows a cycle | 4.94 us | 1,096 (ss) to 1,220 s (ff) with a 100 ps limit | 550 (ss) to 667 s (ff), 25,527 to 28,488 points | 12 minutes |
-| delay bench, each corner (search and 32 codes) | gear, 0.25 ns limit | two transients | 659 (ss) to 742 s (tt) | not rerun | 10 minutes, not met |
+| measure bench at tt | trap, KLU | 34.4 us, to the end of the frame | 4,548 s (132 s a us), 219,327 points | 3,720 s (108 s a us), 219,656 points in the CI run of 3f3c9f3 | 45 minutes, not met |
+| channel bench, each corner | trap, KLU, 200 ps breakpoints in two windows a cycle | 4.94 us | 1,096 (ss) to 1,220 s (ff) with a 100 ps limit | 528 (ss) to 597 s (ff) in the CI run of 3f3c9f3 | 12 minutes |
+| delay bench, each corner (search and 32 codes) | gear, 0.25 ns limit | two transients | 659 (ss) to 742 s (tt) | 482 (ss) to 573 s (ff) in the CI run of 3f3c9f3, unchanged bench | 10 minutes |
 | ota bench, each corner | gear | transient, then 22 AC runs of the probed copy | 61 to 74 s | 49 to 65 s | 3 minutes |
-| startup bench, each corner | trap, KLU, 1 ns limit | 1 us ramp and 32 cycles | 175 (ss) to 211 s (ff_hot) with gear and a 10 us ramp | 81 (ss) to 103 s (ff) | 3 minutes |
-| hold bench, each corner | trap, KLU, trtol 40, 20 ns limit | 149 cycles (23.8 us) | 279 (ss) to 339 s (ff) with trtol 20 | 215 (ss_cold) to 243 s (ff) | 5 minutes |
+| startup bench, each corner | trap, KLU, 1 ns limit | 1 us ramp and 32 cycles | 175 (ss) to 211 s (ff_hot) with gear and a 10 us ramp | 82 (ss) to 102 s (ff) in the CI run of 3f3c9f3 | 3 minutes |
+| hold bench, each corner | trap, KLU, trtol 20, 20 ns limit | 149 cycles (23.8 us) | 279 (ss) to 339 s (ff) | 211 to 230 s with trtol 40 in the CI run of 3f3c9f3, which stopped at a crossing | 5 minutes, not confirmed |
 | threshold bench, each corner | gear | 64 comparator cycles | 44 to 52 s | not rerun | 2 minutes |
-| mc bench, each seed | trap, KLU; 1 ns limit in the integrator deck, 20 ns in the threshold deck | integrator 24 cycles and threshold 48 cycles | about 125 and 37 s with gear | about 64 and 23 s | 2 minutes |
+| mc bench, each seed | trap and KLU in the integrator deck, gear in the threshold deck, 1 ns limit | integrator 24 cycles and threshold 48 cycles | about 125 and 37 s with gear | integrator 62 to 76 s in the CI run of 3f3c9f3, threshold about 37 s | 2 minutes, not confirmed |
 
 Against gear at reltol 1e-4 on the extracted core, the startup deck read the common mode within 0.006 mV and the start
 value within 0.002 mV, and the mc decks the step ratio within 0.013%, the start value within 0.04 mV and the raw
-offset within 0.0043 mV. The hold deck's trtol=40 read the drift 0.31 (tt) to 1.07 mV (ff) off gear, against 0.96 mV
-at ff with trtol=20, and the near-threshold step within 0.12 mV. The channel deck's breakpoints read the settled
+offset within 0.0043 mV. The hold deck's trtol=20 reads the drift 0.96 mV off gear at ff and the near-threshold step within
+0.05 mV. trtol=40 stopped at a crossing, and trapezoidal integration in the mc bench's threshold deck at one seed, so
+both went back. The channel deck's breakpoints read the settled
 output within 0.012 mV of gear, and the first step, read inside the comparator's kickback, 0.24 mV above it. Looser
 settings on the whole channel stopped with 'timestep too small' (reltol 1e-3, trtol=20 and chgtol=1e-13 on the measure
 deck). The whole `.ci/run` of f459291 took 5,417 s (90 minutes) of wall time on eight cores, against the 30-minute aim,

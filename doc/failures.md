@@ -438,16 +438,20 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Hold: the rows fix 130 zero-input transfers and the near-threshold sequence, so no simulated time could go.
   Attempt 1, not kept: reltol=2e-4 stopped with 'timestep too small' at tt. Attempt 2, kept: trtol=40, which read the
   drift 0.31 (tt) to 1.07 mV (ff) off the gear run (0.96 mV at ff with trtol=20) and the near-threshold step within
-  0.12 mV, for 223 (tt) to 243 s (ff) in signoff sim.
+  0.12 mV, for 211 to 230 s in the clean-clone CI run of 3f3c9f3. It then stopped with 'timestep too small' at 5.4 us
+  at the crossing of ff devices with wcs passives at 105 C, where trtol=20 ran through in 252 s, so the deck is back
+  at trtol=20.
 - Mismatch: attempt 1, not kept: a 20 ns step limit moved the start value by 0.15 mV and the counts by one. Attempt 2,
   kept: a warm-up of 4 cycles in place of 8 (every figure within 0.001 mV of the 8-cycle run), and trapezoidal
   integration with KLU in both decks (step ratio within 0.013%, start value within 0.04 mV and raw offset within
-  0.0043 mV of gear), about 87 s a seed in signoff sim.
+  0.0043 mV of gear), about 87 s a seed in signoff sim. In the clean-clone CI run of 3f3c9f3 the threshold deck of
+  seed 12 stopped with 'timestep too small' at 3.48 us, where gear ran through in 37 s, so the threshold deck is back
+  on gear with its 1 ns limit and only the integrator deck runs trapezoidal integration.
 - Channel: attempt 1, not kept: no step limit ran tt in 503 s but stopped with 'timestep too small' at ff, 17.2 ns
   after an s0 edge as the strobe's falling edge left the base stages. Attempt 2, not kept: temporary breakpoints every
   200 ps from s0 - 7 to s0 + 3 ns and from s0 + 13 to s0 + 21 ns passed ff in 835 s. Attempt 3, kept: the same
   breakpoints from s0 - 2 to s0 + 0.5 ns and from s0 + 14 to s0 + 19 ns, 550 (ss) to 667 s (ff) in signoff sim at all
-  five corners. The first step is read in ck_eval, inside the comparator's kickback, where trapezoidal integration
+  five corners, and 528 to 597 s in the clean-clone CI run of 3f3c9f3. The first step is read in ck_eval, inside the comparator's kickback, where trapezoidal integration
   without a step cap reads it 0.24 mV above gear, so first_step_ratio at tt moved from 1.0026 to 1.0073. At s2 + 15 ns
   the two agree within 0.012 mV.
 
