@@ -82,15 +82,15 @@ d_cosim on Icarus.
 | delay_monotonic | 1 | 1 | all five | delay | |
 | delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.034 (ff) to 0.259 (ff_hot) | all five | delay | |
 | delay_table (own row) | 1 | 1 | all five | delay | |
-| mc_zero: zero-input reading, 20 seeds | at most 0.5 mV | 0.043 to 0.093 | tt | mc | 0.066 to 0.178, three seeds |
-| mc_10mv: 10 mV reading minus 10 mV, 20 seeds | at most 1 mV | 0.079 to 0.417 | tt | mc | 0.251 to 0.405, three seeds |
-| mc_raw_offset (stretch) | reported | -2.52 to +0.82 mV | tt | mc | -0.77 to +0.60 mV, three seeds |
-| zero_residual (stretch) | at most 0.15 mV | 0.093 at worst | tt | mc | 0.178 at worst, not met at one of three seeds |
+| mc_zero: zero-input reading, 20 seeds | at most 0.5 mV | 0.043 to 0.093 | tt | mc | 0.050 to 0.181, CI run of 3213bf2 |
+| mc_10mv: 10 mV reading minus 10 mV, 20 seeds | at most 1 mV | 0.079 to 0.417 | tt | mc | 0.175 to 0.467, CI run of 3213bf2 |
+| mc_raw_offset (stretch) | reported | -2.52 to +0.82 mV | tt | mc | -1.91 to +2.08 mV, CI run of 3213bf2 |
+| zero_residual (stretch) | at most 0.15 mV | 0.093 at worst | tt | mc | 0.181 at worst, not met, CI run of 3213bf2 |
 | core_gain (drawn core) | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota in signoff/nowtap_core.toml | 70.46 to 85.51, SIGNOFF PASS for the core |
 
 The channel figures after the repairs come from runs at tt, ss and ff before the CMFB's switches were widened and at
 ss_cold and ff_hot after, and the hold figures from runs at ss_cold and ff only. The measure figure comes from the
-core before the switches were widened. The mc figures come from three seeds with the model's start-value spread
+core before the switches were widened. The mc figures come from the 20 seeds of the CI run of 3213bf2, with the model's start-value spread
 reaching the end of the step, where a seed whose raw and calibration code edges lie a code apart reads two codes at
 its worst (doc/failures.md).
 
@@ -113,17 +113,17 @@ The trim search chose the codes of benches/trim_codes.csv again after the delay 
 
 ### Crossings
 
-`make crossings` ran the ota, startup, hold and threshold benches once on the extracted core of f459291 (outside CI),
-with the passives at the other extreme from the transistors, at 1.08 V and both ends of the temperature range.
-cmfb_startup (20.9 mV) and cmfb_warmup (26 cycles) were missed with ss devices, bcs passives and -40 C, for the same
-reason as at ss_cold. Every other row that those benches feed was met.
+`make crossings` ran the ota, startup, hold and threshold benches on the extracted core of 3f3c9f3 (outside CI), with
+the passives at the other extreme from the transistors, at 1.08 V and both ends of the temperature range. Every row
+that those benches feed was met. The hold deck of that commit (trtol=40) stopped with 'timestep too small' at the ff,
+wcs, 105 C crossing, so its figures there come from the same deck at trtol=20, the setting that the bench now has.
 
 | Crossing | dc_gain_db | pm_deg | cm_error_mv | warm_cycles | sum_cm_drift_mv | minus5_step_ratio | threshold_error_mv |
 |---|---|---|---|---|---|---|---|
-| ss devices, bcs passives, -40 C | 82.5 | 64.8 | 20.87, missed | 26, missed | 5.76 | 0.968 | 0.062 |
-| ss devices, bcs passives, 105 C | 70.4 | 64.7 | 2.64 | 1 | 2.32 | 0.959 | 0.061 |
-| ff devices, wcs passives, -40 C | 82.7 | 64.6 | 1.77 | 1 | 1.66 | 0.993 | 0.188 |
-| ff devices, wcs passives, 105 C | 70.0 | 65.8 | 1.50 | 1 | 4.68 | 0.968 | 0.061 |
+| ss devices, bcs passives, -40 C | 82.9 | 66.5 | 3.75 | 1 | 1.14 | 0.979 | 0.062 |
+| ss devices, bcs passives, 105 C | 70.5 | 66.0 | 2.10 | 1 | 3.14 | 0.954 | 0.061 |
+| ff devices, wcs passives, -40 C | 82.8 | 66.0 | 1.89 | 1 | 2.59 | 0.992 | 0.188 |
+| ff devices, wcs passives, 105 C | 70.1 | 67.1 | 1.69 | 1 | 5.30 (trtol=20) | 0.961 (trtol=20) | 0.061 |
 
 Rows that are not met, and every part that is not built yet, are listed in signoff/pending, which CI prints.
 
@@ -183,9 +183,9 @@ machine's eight cores. The column of the CI run of f459291 gives the settings of
 | delay bench, each corner (search and 32 codes) | gear, 0.25 ns limit | two transients | 659 (ss) to 742 s (tt) | 482 (ss) to 573 s (ff) in the CI run of 3f3c9f3, unchanged bench | 10 minutes |
 | ota bench, each corner | gear | transient, then 22 AC runs of the probed copy | 61 to 74 s | 49 to 65 s | 3 minutes |
 | startup bench, each corner | trap, KLU, 1 ns limit | 1 us ramp and 32 cycles | 175 (ss) to 211 s (ff_hot) with gear and a 10 us ramp | 82 (ss) to 102 s (ff) in the CI run of 3f3c9f3 | 3 minutes |
-| hold bench, each corner | trap, KLU, trtol 20, 20 ns limit | 149 cycles (23.8 us) | 279 (ss) to 339 s (ff) | 211 to 230 s with trtol 40 in the CI run of 3f3c9f3, which stopped at a crossing | 5 minutes, not confirmed |
+| hold bench, each corner | trap, KLU, trtol 20, 20 ns limit | 149 cycles (23.8 us) | 279 (ss) to 339 s (ff) | 288 (ss_cold) to 351 s (ff) in the CI run of 3213bf2 | 5 minutes, not met at tt, ff and ff_hot |
 | threshold bench, each corner | gear | 64 comparator cycles | 44 to 52 s | not rerun | 2 minutes |
-| mc bench, each seed | trap and KLU in the integrator deck, gear in the threshold deck, 1 ns limit | integrator 24 cycles and threshold 48 cycles | about 125 and 37 s with gear | integrator 62 to 76 s in the CI run of 3f3c9f3, threshold about 37 s | 2 minutes, not confirmed |
+| mc bench, each seed | trap and KLU in the integrator deck, gear in the threshold deck, 1 ns limit | integrator 24 cycles and threshold 48 cycles | about 125 and 37 s with gear | 105 to 125 s (integrator 68 to 83 s, threshold 37 to 47 s) in the CI run of 3213bf2 | 2 minutes, not met at 4 of 20 seeds |
 
 Against gear at reltol 1e-4 on the extracted core, the startup deck read the common mode within 0.006 mV and the start
 value within 0.002 mV, and the mc decks the step ratio within 0.013%, the start value within 0.04 mV and the raw
