@@ -42,57 +42,51 @@ negative half of every row mirrors the positive half about a central trunk spine
 
 ![Integrator core layout](doc/integrator_layout.png)
 
-| Item | Figure (checks and extraction of the drawn core, `signoff run signoff/nowtap_core.toml` of the repaired core) |
+| Item | Figure (checks and extraction of the drawn core, CI run of 3213bf2) |
 |---|---|
-| Size | 141.0 x 422.0 um (59,638 um2) |
+| Size | 141.0 x 422.0 um (59,497 um2) |
 | DRC | no violation in the kit's KLayout decks |
 | LVS | 167 devices and 23 ports match |
-| Wiring capacitance | 2,050 fF in all |
+| Wiring capacitance | 2,048 fF in all |
 | Extracted devices | 233 MOS (one a finger), 8 rppd, 91 cap_cmim of which 36 are dummies |
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit f459291 with an empty HOME, where every bench
-simulated the extracted integrator core and the other blocks as schematics. The run took 90 minutes of wall time and
-ended with SIGNOFF FAIL for two reasons, both corrected since: ota_stability at ff was not on the pending list, and the
-planted fault sampling_unit_missing was not caught, because its patch left a unit out of the schematic but not out of
-the drawn array that the benches simulate. Three repairs followed: the NMOS booster's capacitor grew to 100 fF, the
-CMFB's refresh nodes are shielded in the layout, and the CMFB's switches are twice as wide (doc/failures.md). The last
-column gives the figures of `signoff sim` runs of the repaired core and benches on a shared machine, with the
-benches named in the run-time table below. The whole channel runs with the controller in the loop through ngspice's
-d_cosim on Icarus.
+The figures below come from two `.ci/run` runs on clean clones with an empty HOME, where every bench simulated the
+extracted integrator core and the other blocks as schematics. The run of f459291 came before three repairs: the NMOS
+booster's capacitor grew to 100 fF, the CMFB's refresh nodes are shielded in the layout, and the CMFB's switches are
+twice as wide (doc/failures.md). The run of 3213bf2, with those repairs, took 81 minutes of wall time and ended with
+SIGNOFF OPEN for the channel (every failure is on the pending list) and SIGNOFF PASS for the integrator core. The whole
+channel runs with the controller in the loop through ngspice's d_cosim on Icarus.
 
-| Row | Limit | Figure, CI run of f459291 | Corners | Bench | After the repairs, signoff sim |
+| Row | Limit | CI run of f459291 | Corners | Bench | CI run of 3213bf2 |
 |---|---|---|---|---|---|
-| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | 0.078 (Ncal 129, Nraw 64, reading 10.078 mV) | tt | measure | 0.154 (Ncal 130, Nraw 64), shielded core with the 100 fF booster |
-| supply_current | at most 0.6 mA | 0.257 mA | tt | measure | 0.257 mA, same run |
+| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | 0.078 (Ncal 129, Nraw 64, reading 10.078 mV) | tt | measure | 0.078 (Ncal 129, Nraw 64, reading 10.078 mV) |
+| supply_current | at most 0.6 mA | 0.257 mA | tt | measure | 0.257 mA |
 | channel_code: count at +100 mV | 11 to 13 | 12 at every corner | all five | channel | 12 at every corner |
 | channel_count: count minus prediction | at most 1 | 0 at every corner | all five | channel | 0 at every corner |
-| channel_clipping: last step ratio | at least 0.9 | 0.9979 (ff_hot) to 1.0002 (ff) | all five | channel | 0.9970 (ff) to 1.0010 (ss) |
-| channel_first_step (own row) | 0.9 to 1.1 | 0.9972 (ss) to 1.0069 (ff_hot) | all five | channel | 0.9903 (ss) to 1.0083 (ff_hot) |
-| channel_step (own row): mean of four steps over the capacitor step | 0.95 to 1.05 | 1.0049 (ss) to 1.0076 (ff_hot) | all five | channel | 1.0040 (ss) to 1.0080 (ff) |
-| ota_gain | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota | 70.46 (ss) to 85.51 (ff) |
-| ota_stability | at least 60 deg | 57.4 (ff), not met; 60.3 (ff_hot) to 66.7 (ss_cold) | all five | ota | 61.26 (ff) to 67.86 (ss_cold) |
-| cmfb_startup | at most 20 mV | 22.3 at ss_cold, not met; 1.9 (ff) to 2.9 (ss) | all five | startup | 2.14 (ss) to 4.89 (ss_cold) |
+| channel_clipping: last step ratio | at least 0.9 | 0.9979 (ff_hot) to 1.0002 (ff) | all five | channel | 0.9967 (ff) to 1.0011 |
+| channel_first_step (own row) | 0.9 to 1.1 | 0.9972 (ss) to 1.0069 (ff_hot) | all five | channel | 0.9911 (ss) to 1.0082 |
+| channel_step (own row): mean of four steps over the capacitor step | 0.95 to 1.05 | 1.0049 (ss) to 1.0076 (ff_hot) | all five | channel | 1.0040 to 1.0081 (ff) |
+| ota_gain | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota | 70.46 (ss) to 85.51 |
+| ota_stability | at least 60 deg | 57.4 (ff), not met; 60.3 (ff_hot) to 66.7 (ss_cold) | all five | ota | 61.26 (ff) to 67.86 |
+| cmfb_startup | at most 20 mV | 22.3 at ss_cold, not met; 1.9 (ff) to 2.9 (ss) | all five | startup | 2.14 to 4.89 (ss_cold) |
 | cmfb_warmup (own row) | at most 24 cycles | 26 at ss_cold, not met; 1 elsewhere | all five | startup | 1 to 2 cycles |
-| hold_sum_cm_drift (own row) | at most 20 mV | 1.60 (ss) to 7.51 (ff_hot) | all five | hold | 0.047 (ss_cold) to 7.96 (ff) at ss_cold and ff |
-| hold_minus5_step (own row) | at least 0.5 | 0.955 (ss_cold) to 0.983 (tt) | all five | hold | 0.978 (ss_cold) and 1.044 (ff) |
-| comparator_threshold (own row) | at most 2 mV | 0.061 (ss) to 0.312 (ff) | all five | threshold | unchanged block |
-| delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.917 (ss) to 1.093 (tt) | all five | delay | unchanged blocks |
-| delay_monotonic | 1 | 1 | all five | delay | |
-| delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.034 (ff) to 0.259 (ff_hot) | all five | delay | |
-| delay_table (own row) | 1 | 1 | all five | delay | |
-| mc_zero: zero-input reading, 20 seeds | at most 0.5 mV | 0.043 to 0.093 | tt | mc | 0.050 to 0.181, CI run of 3213bf2 |
-| mc_10mv: 10 mV reading minus 10 mV, 20 seeds | at most 1 mV | 0.079 to 0.417 | tt | mc | 0.175 to 0.467, CI run of 3213bf2 |
-| mc_raw_offset (stretch) | reported | -2.52 to +0.82 mV | tt | mc | -1.91 to +2.08 mV, CI run of 3213bf2 |
-| zero_residual (stretch) | at most 0.15 mV | 0.093 at worst | tt | mc | 0.181 at worst, not met, CI run of 3213bf2 |
+| hold_sum_cm_drift (own row) | at most 20 mV | 1.60 (ss) to 7.51 (ff_hot) | all five | hold | 0.014 to 8.56 (ff_hot) |
+| hold_minus5_step (own row) | at least 0.5 | 0.955 (ss_cold) to 0.983 (tt) | all five | hold | 0.948 (ff_hot) to 0.984 |
+| comparator_threshold (own row) | at most 2 mV | 0.061 (ss) to 0.312 (ff) | all five | threshold | 0.061 to 0.312 (ff) |
+| delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.917 (ss) to 1.093 (tt) | all five | delay | 0.917 (ss) to 1.093 (tt) |
+| delay_monotonic | 1 | 1 | all five | delay | 1 |
+| delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.034 (ff) to 0.259 (ff_hot) | all five | delay | 0.034 to 0.259 (ff_hot) |
+| delay_table (own row) | 1 | 1 | all five | delay | 1 |
+| mc_zero: zero-input reading, 20 seeds | at most 0.5 mV | 0.043 to 0.093 | tt | mc | 0.050 to 0.181 |
+| mc_10mv: 10 mV reading minus 10 mV, 20 seeds | at most 1 mV | 0.079 to 0.417 | tt | mc | 0.175 to 0.467 |
+| mc_raw_offset (stretch) | reported | -2.52 to +0.82 mV | tt | mc | -1.91 to +2.08 mV |
+| zero_residual (stretch) | at most 0.15 mV | 0.093 at worst | tt | mc | 0.181 at worst, not met (signoff/pending) |
 | core_gain (drawn core) | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota in signoff/nowtap_core.toml | 70.46 to 85.51, SIGNOFF PASS for the core |
 
-The channel figures after the repairs come from runs at tt, ss and ff before the CMFB's switches were widened and at
-ss_cold and ff_hot after, and the hold figures from runs at ss_cold and ff only. The measure figure comes from the
-core before the switches were widened. The mc figures come from the 20 seeds of the CI run of 3213bf2, with the model's start-value spread
-reaching the end of the step, where a seed whose raw and calibration code edges lie a code apart reads two codes at
-its worst (doc/failures.md).
+The mc figures use the model's start-value spread up to the end of the step, where a seed whose raw and
+calibration code edges lie a code apart reads two codes at its worst (doc/failures.md).
 
 The channel's prediction is the closed-form count from the capacitors and the pedestal divider in the simulated
 netlist, n (Cs Vin + Cp Vped) / Cf reaching 0.4 V, with the capacitors found by the nets they join, so it reads the
@@ -166,36 +160,40 @@ sampling_unit_missing (a sampling unit left out of each side in the schematic an
 ## Run times
 
 The whole-channel decks (channel and measure), the startup and hold decks and the mc bench's integrator deck run
-trapezoidal integration with KLU at reltol 1e-4, and the delay, ota and threshold decks keep gear at reltol 1e-4. The rig ramps the supply in 200 ns
-and releases reset at 400 ns, and the controller warms up for 8 integrator cycles, where the startup bench needs 2 at
-worst. Each whole-channel deck stops once the frame has gone out. The channel deck caps its step with a temporary
-breakpoint every 200 ps from s0 - 2 ns to s0 + 0.5 ns and from s0 + 14 ns to s0 + 19 ns, where the strobe leaves the
-base stages, because without a cap it stopped with 'timestep too small' at ff (doc/failures.md). The extraction holds
-one transistor a finger (233 in the integrator against 84 instances in its schematic), and every transistor is
-evaluated at every Newton iteration. CPU times are ngspice's (`rusage all`) with up to eight runs sharing the
-machine's eight cores. The column of the CI run of f459291 gives the settings of that run, and the last column the
-`signoff sim` runs of the current benches on a shared machine.
+trapezoidal integration with KLU at reltol 1e-4, and the delay, ota and threshold decks keep gear at reltol 1e-4. The
+rig ramps the supply in 200 ns and releases reset at 400 ns, and the controller warms up for 8 integrator cycles, where
+the startup bench needs 2 at worst. Each whole-channel deck stops once the frame has gone out. The channel deck caps
+its step with a temporary breakpoint every 200 ps from s0 - 2 ns to s0 + 0.5 ns and from s0 + 14 ns to s0 + 19 ns,
+where the strobe leaves the base stages, because without a cap it stopped with 'timestep too small' at ff
+(doc/failures.md). The extraction holds one transistor a finger (233 in the integrator against 84 instances in its
+schematic), and every transistor is evaluated at every Newton iteration. CPU times are ngspice's (`rusage all`) from
+the clean-clone CI runs, with up to eight runs sharing the machine's eight cores. The run of f459291 had the settings
+noted in its column, and the run of 3213bf2 those of the second column.
 
-| Run | Options now | Simulated | CPU time, CI run of f459291 | CPU time now, signoff sim | Budget |
+| Run | Options | Simulated | CPU time, CI run of f459291 | CPU time, CI run of 3213bf2 | Budget |
 |---|---|---|---|---|---|
-| measure bench at tt | trap, KLU | 34.4 us, to the end of the frame | 4,548 s (132 s a us), 219,327 points | 3,720 s (108 s a us), 219,656 points in the CI run of 3f3c9f3 | 45 minutes, not met |
-| channel bench, each corner | trap, KLU, 200 ps breakpoints in two windows a cycle | 4.94 us | 1,096 (ss) to 1,220 s (ff) with a 100 ps limit | 528 (ss) to 597 s (ff) in the CI run of 3f3c9f3 | 12 minutes |
-| delay bench, each corner (search and 32 codes) | gear, 0.25 ns limit | two transients | 659 (ss) to 742 s (tt) | 482 (ss) to 573 s (ff) in the CI run of 3f3c9f3, unchanged bench | 10 minutes |
-| ota bench, each corner | gear | transient, then 22 AC runs of the probed copy | 61 to 74 s | 49 to 65 s | 3 minutes |
-| startup bench, each corner | trap, KLU, 1 ns limit | 1 us ramp and 32 cycles | 175 (ss) to 211 s (ff_hot) with gear and a 10 us ramp | 82 (ss) to 102 s (ff) in the CI run of 3f3c9f3 | 3 minutes |
-| hold bench, each corner | trap, KLU, trtol 20, 20 ns limit | 149 cycles (23.8 us) | 279 (ss) to 339 s (ff) | 288 (ss_cold) to 351 s (ff) in the CI run of 3213bf2 | 5 minutes, not met at tt, ff and ff_hot |
-| threshold bench, each corner | gear | 64 comparator cycles | 44 to 52 s | not rerun | 2 minutes |
-| mc bench, each seed | trap and KLU in the integrator deck, gear in the threshold deck, 1 ns limit | integrator 24 cycles and threshold 48 cycles | about 125 and 37 s with gear | 105 to 125 s (integrator 68 to 83 s, threshold 37 to 47 s) in the CI run of 3213bf2 | 2 minutes, not met at 4 of 20 seeds |
+| measure bench at tt | trap, KLU | 34.4 us, to the end of the frame | 4,548 s (132 s a us), 219,327 points | 4,238 s (123 s a us), 219,656 points | 45 minutes, not met |
+| channel bench, each corner | trap, KLU, 200 ps breakpoints in two windows a cycle | 4.94 us | 1,096 (ss) to 1,220 s (ff) with a 100 ps limit | 675 (ss) to 799 s (ff), 33,390 to 38,203 points | 12 minutes, not met at ff |
+| delay bench, each corner (search and 32 codes) | gear, 0.25 ns limit | two transients | 659 (ss) to 742 s (tt) | 598 (ss) to 700 s (ff_hot) | 10 minutes, not met at four corners |
+| ota bench, each corner | gear | transient, then 22 AC runs of the probed copy | 61 to 74 s | 66 to 81 s | 3 minutes |
+| startup bench, each corner | trap, KLU, 1 ns limit | 1 us ramp and 32 cycles | 175 (ss) to 211 s (ff_hot) with gear and a 10 us ramp | 89 (ss) to 133 s (ff) | 3 minutes |
+| hold bench, each corner | trap, KLU, trtol 20, 20 ns limit | 149 cycles (23.8 us) | 279 (ss) to 339 s (ff) | 288 (ss_cold) to 351 s (ff) | 5 minutes, not met at tt, ff and ff_hot |
+| threshold bench, each corner | gear | 64 comparator cycles | 44 to 52 s | 52 to 60 s | 2 minutes |
+| mc bench, each seed | trap and KLU in the integrator deck, gear in the threshold deck, 1 ns limit | integrator 24 cycles and threshold 48 cycles | about 125 and 37 s, both with gear | 105 to 125 s (integrator 68 to 83 s, threshold 37 to 47 s) | 2 minutes, not met at 4 of 20 seeds |
+
+The same three benches read less in the CI run of 3f3c9f3, with the settings above: the measure 3,720 s, the channel
+528 to 597 s and the delay 482 to 573 s a corner, all three within budget except the measure. The measure run had
+219,656 time points in both, so there the difference lies in the CPU time per iteration, whose cause was not isolated.
 
 Against gear at reltol 1e-4 on the extracted core, the startup deck read the common mode within 0.006 mV and the start
-value within 0.002 mV, and the mc decks the step ratio within 0.013%, the start value within 0.04 mV and the raw
-offset within 0.0043 mV. The hold deck's trtol=20 reads the drift 0.96 mV off gear at ff and the near-threshold step within
-0.05 mV. trtol=40 stopped at a crossing, and trapezoidal integration in the mc bench's threshold deck at one seed, so
-both went back. The channel deck's breakpoints read the settled
-output within 0.012 mV of gear, and the first step, read inside the comparator's kickback, 0.24 mV above it. Looser
-settings on the whole channel stopped with 'timestep too small' (reltol 1e-3, trtol=20 and chgtol=1e-13 on the measure
-deck). The whole `.ci/run` of f459291 took 5,417 s (90 minutes) of wall time on eight cores, against the 30-minute aim,
-almost all of it the measure run, which no other bench shares.
+value within 0.002 mV, and the mc integrator deck the step ratio within 0.013%, the start value within 0.04 mV and the
+raw offset within 0.0043 mV. The hold deck's trtol=20 reads the drift 0.96 mV off gear at ff and the near-threshold
+step within 0.05 mV. trtol=40 stopped at a crossing, and trapezoidal integration in the mc bench's threshold deck at
+one seed, so both went back. The channel deck's breakpoints read the settled output within 0.012 mV of gear, and the
+first step, read inside the comparator's kickback, 0.24 mV above it. Looser settings on the whole channel stopped with
+'timestep too small' (reltol 1e-3, trtol=20 and chgtol=1e-13 on the measure deck). The whole `.ci/run` of 3213bf2 took
+4,837 s (81 minutes) of wall time on eight cores, against the 30-minute aim, most of it the measure run, which no other
+bench shares.
 
 ## Repository
 

@@ -446,12 +446,14 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   integration with KLU in both decks (step ratio within 0.013%, start value within 0.04 mV and raw offset within
   0.0043 mV of gear), about 87 s a seed in signoff sim. In the clean-clone CI run of 3f3c9f3 the threshold deck of
   seed 12 stopped with 'timestep too small' at 3.48 us, where gear ran through in 37 s, so the threshold deck is back
-  on gear with its 1 ns limit and only the integrator deck runs trapezoidal integration.
+  on gear with its 1 ns limit and only the integrator deck runs trapezoidal integration. The CI run of 3213bf2 then
+  read 105 to 125 s a seed, over the budget at 4 of 20 seeds, and the hold deck at trtol=20 288 to 351 s a corner.
 - Channel: attempt 1, not kept: no step limit ran tt in 503 s but stopped with 'timestep too small' at ff, 17.2 ns
   after an s0 edge as the strobe's falling edge left the base stages. Attempt 2, not kept: temporary breakpoints every
   200 ps from s0 - 7 to s0 + 3 ns and from s0 + 13 to s0 + 21 ns passed ff in 835 s. Attempt 3, kept: the same
   breakpoints from s0 - 2 to s0 + 0.5 ns and from s0 + 14 to s0 + 19 ns, 550 (ss) to 667 s (ff) in signoff sim at all
-  five corners, and 528 to 597 s in the clean-clone CI run of 3f3c9f3. The first step is read in ck_eval, inside the comparator's kickback, where trapezoidal integration
+  five corners, 528 to 597 s in the clean-clone CI run of 3f3c9f3 and 675 to 799 s in that of 3213bf2, where ff
+  was over its budget again. The first step is read in ck_eval, inside the comparator's kickback, where trapezoidal integration
   without a step cap reads it 0.24 mV above gear, so first_step_ratio at tt moved from 1.0026 to 1.0073. At s2 + 15 ns
   the two agree within 0.012 mV.
 
