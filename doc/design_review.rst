@@ -154,8 +154,9 @@ single blocks.
        the frame has gone out. The coarse pre-delay (D5) cuts the line's cost by about 40%. The last coarse tap
        drives a dummy inverter in place of rail-tied gate loads, after which the measure run at tt on the extracted
        core went through. On the extracted core the channel deck caps its step in two windows a cycle only, the
-       startup deck ramps in 1 us, and the startup, hold and mc decks run trapezoidal integration. The measure and
-       delay budgets are not met (signoff/pending).
+       startup deck ramps in 1 us, and the startup and hold decks and the mc integrator deck run trapezoidal
+       integration. In the CI run of 3213bf2 the measure, hold and mc budgets were missed, and the channel and delay
+       budgets at some corners (signoff/pending).
      - measure bench at tt, channel bench at every corner, run-time table in the README
    * - S2
      - Four stacked saturation voltages left 0.28 V of the 1.08 V supply for 0.4 V of swing per side, so the plain
