@@ -2,7 +2,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -10,6 +9,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from spicetools import MeasureError, flatten, read_columns, read_subcircuits, run_ngspice  # noqa: E402
+
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TAP_VOLTS = 0.1
 THRESHOLD_VOLTS = 0.4           # refp - refn in the rig
@@ -23,10 +25,6 @@ COUNT_MAX = 20                  # largest count the run leaves room for
 TRIM_TABLE = ROOT / "benches/trim_codes.csv"
 CMIM_AREA = 1.5e-15             # F/um2, typical; only ratios matter here
 CMIM_EDGE = 40e-18              # F/um
-
-
-class MeasureError(Exception):
-    """The run did not give what the figure needs."""
 
 
 # CAPACITORS FROM THE NETLIST
@@ -49,7 +47,6 @@ PEDESTAL_TAPS = ("xfront_pedhi", "xfront_pedlo")
 
 def integrator_elements(netlist):
     """Elements of the integrator cell, flat."""
-    from ota import flatten, read_subcircuits
     return flatten(read_subcircuits(netlist), "integrator")[1]
 
 
@@ -125,14 +122,6 @@ def trim_codes(corner, path=TRIM_TABLE):
 
 
 # WAVEFORMS
-
-def read_columns(path, names):
-    """wrdata output: pairs of time and value columns, one pair per vector."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(names) or len(data) < 10:
-        raise MeasureError(f"{path} holds {data.shape[1]} columns and {len(data)} rows, not {len(names)} vectors")
-    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
-
 
 def crossing(time, values, level, rising, after=0.0):
     """First time after `after` at which values cross level in the given sense, interpolated."""
@@ -253,18 +242,6 @@ def simulate(folder, header, netlist, corner, supply):
                                                    low_supply=supply / 10))
     run_ngspice(folder, "channel")
     return read_columns(folder / "channel.txt", VECTORS)
-
-
-def run_ngspice(folder, name):
-    """Runs folder/name.sp and returns its log, refusing any error or stop that ngspice reports."""
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    trouble = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
-    if done.returncode or trouble:
-        raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}): {trouble[:2]}; see {log}")
-    return text
 
 
 def main():

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from channel import MeasureError, read_columns, run_ngspice  # noqa: E402
+from spicetools import MeasureError, read_columns, run_ngspice  # noqa: E402
 from model.conversion import Channel, CodeError, worst_reading_error  # noqa: E402
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

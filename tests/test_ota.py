@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import ota  # noqa: E402
+import spicetools  # noqa: E402
 
 SCHEMATIC = "\n".join((ROOT / "spice" / name).read_text() for name in ("integrator.spice", "frontend.spice", "ota.spice"))
 
@@ -65,7 +66,7 @@ def test_a_flat_renumbered_netlist_gives_the_same_copy(flat_netlist):
 @pytest.mark.parametrize("net", ["sump", "xota_cmfb", "xota_gncp", "outn"])
 def test_a_missing_net_is_refused(net):
     ports, elements, _ = schematic_cell()
-    renamed = [ota.Element(part.name, [node + "_x" if node == net else node for node in part.nodes], part.rest)
+    renamed = [spicetools.Element(part.name, [node + "_x" if node == net else node for node in part.nodes], part.rest)
                for part in elements]
     with pytest.raises(ota.MeasureError, match=net):
         ota.probed([port + "_x" if port == net else port for port in ports], renamed)
@@ -73,7 +74,7 @@ def test_a_missing_net_is_refused(net):
 
 def test_wire_pieces_are_refused():
     ports, elements, _ = schematic_cell()
-    elements.append(ota.Element("rw0", ["outp", "outp__n1"], ["1"]))
+    elements.append(spicetools.Element("rw0", ["outp", "outp__n1"], ["1"]))
     with pytest.raises(ota.MeasureError, match="outp__n1"):
         ota.probed(ports, elements)
 

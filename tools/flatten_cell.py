@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from ota import flatten, read_subcircuits  # noqa: E402
+from spicetools import flatten, read_subcircuits  # noqa: E402
 
 
 def below(cells, name, seen=None):
