@@ -18,10 +18,15 @@ def parse_code(text, name):
     if not word.isdigit():
         raise CodeError(f"{name} must be a whole count, not {text!r}")
     code = int(word)
+    if code > CODE_MAX:
+        raise CodeError(f"{name} = {code} is not a 10-bit code")
+    if name == "Ncal" and code in (0, CODE_MAX):
+        raise CodeError(f"Ncal = {code} is no calibration: the channel sends 1023 before any calibration "
+                        "and after an overflowed one")
     if code == 0:
         raise CodeError(f"{name} = 0 is no conversion")
-    if code >= CODE_MAX:
-        raise CodeError(f"{name} = {code} is the overflow code (for Ncal, also the code sent before any calibration)")
+    if code == CODE_MAX:
+        raise CodeError(f"{name} = {code} is the overflow code")
     return code
 
 

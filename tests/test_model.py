@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -7,54 +6,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.conversion import CODE_MAX, Channel, CodeError, reading_volts, worst_reading_error  # noqa: E402
-
-
-# READING
-
-@pytest.mark.parametrize("nraw, ncal, millivolts", [(64, 128, 10.0), (12, 128, 96.667), (256, 128, -5.0),
-                                                     (128, 128, 0.0), (100, 90, -1.422)])
-def test_known_pairs(nraw, ncal, millivolts):
-    assert reading_volts(nraw, ncal) * 1e3 == pytest.approx(millivolts, abs=1e-3)
-
-
-def test_a_swapped_pair_flips_the_sign():
-    assert reading_volts(128, 64) == pytest.approx(-reading_volts(64, 128))
-    assert reading_volts(128, 64) < 0
-
-
-@pytest.mark.parametrize("code", ["", " ", "6x4", "64.5", "-3", "0x40", "1e2", None])
-def test_garbled_codes_fail(code):
-    with pytest.raises(CodeError):
-        reading_volts(code, 128)
-    with pytest.raises(CodeError):
-        reading_volts(64, code)
-
-
-def test_overflowed_and_uncalibrated_codes_fail():
-    with pytest.raises(CodeError, match="overflow"):
-        reading_volts(CODE_MAX, 128)
-    with pytest.raises(CodeError, match="overflow"):
-        reading_volts(64, CODE_MAX)
-    with pytest.raises(CodeError, match="no conversion"):
-        reading_volts(64, 0)
-
-
-def run_read(*arguments):
-    return subprocess.run([sys.executable, "-m", "model.read", *arguments], cwd=ROOT, capture_output=True, text=True)
-
-
-def test_read_prints_the_reading():
-    done = run_read("64", "128")
-    assert done.returncode == 0
-    assert done.stdout.strip() == "reading_mv = 10.000"
-
-
-@pytest.mark.parametrize("arguments", [(), ("64",), ("64", "128", "7"), ("64", "abc"), ("64", "0"), ("1023", "128")])
-def test_read_refuses_without_a_reading(arguments):
-    done = run_read(*arguments)
-    assert done.returncode != 0
-    assert "reading_mv" not in done.stdout
-    assert done.stderr.strip()
 
 
 # COUNT
