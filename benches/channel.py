@@ -1,5 +1,4 @@
 import csv
-import math
 import os
 import re
 import sys
@@ -9,8 +8,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from spicetools import MeasureError, flatten, read_columns, read_subcircuits, run_ngspice  # noqa: E402
+from spicetools import MeasureError, flatten, kit_capacitances, read_columns, read_subcircuits, run_ngspice  # noqa: E402
+from model import parameters  # noqa: E402
+from model.capacitors import NetlistError, cmim_geometry, summing_network  # noqa: E402
+from model.pedestal import divider_fraction  # noqa: E402
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TAP_VOLTS = 0.1
@@ -23,85 +26,43 @@ START_AFTER_RELEASE = 35e-9     # start value read 5 ns before the first s0 afte
 WARM_CYCLES = 8                 # the controller's warm-up after reset
 COUNT_MAX = 20                  # largest count the run leaves room for
 TRIM_TABLE = ROOT / "benches/trim_codes.csv"
-CMIM_AREA = 1.5e-15             # F/um2, typical; only ratios matter here
-CMIM_EDGE = 40e-18              # F/um
 
 
-# CAPACITORS FROM THE NETLIST
+# PREDICTION FROM THE NETLIST
+# The integrator comes as its schematic or as its flat extraction, so it is flattened with the extraction's names
+# (x1/n becomes x1_n) and the model finds its capacitors by the nets that they join.
 
-def _number(word):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1}
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)\w*", word.lower())
-    if not match:
-        raise MeasureError(f"not a number: {word}")
-    return float(match[1]) * scale[match[2]]
-
-
-# The integrator comes as its schematic or as its flat extraction, so it is flattened with the extraction's
-# names (x1/n becomes x1_n) and its capacitors are found by the nets that they join.
-SAMPLING_NETS = ("xfront_topp", "xfront_botp")
-PEDESTAL_NETS = ("xfront_topp", "xfront_pedp")
-FEEDBACK_NETS = ("sump", "outp")
-PEDESTAL_TAPS = ("xfront_pedhi", "xfront_pedlo")
+def netlist_channel(netlist, units=None):
+    """The model's channel from the netlist's capacitors, with their parasitics, and its pedestal divider."""
+    elements = flatten(read_subcircuits(netlist), "integrator")[1]
+    try:
+        return parameters.channel(summing_network(elements, units), divider_fraction(elements),
+                                  reference=THRESHOLD_VOLTS)
+    except NetlistError as error:
+        raise MeasureError(str(error)) from error
 
 
-def integrator_elements(netlist):
-    """Elements of the integrator cell, flat."""
-    return flatten(read_subcircuits(netlist), "integrator")[1]
+def predicted_step(netlist, tap_volts=TAP_VOLTS, units=None):
+    """Differential integrator step of the model's channel."""
+    return netlist_channel(netlist, units).step_volts(tap_volts)
 
 
-def _parameters(words):
-    return {key: value for key, _, value in (word.partition("=") for word in words) if value}
+def predicted_count(netlist, tap_volts=TAP_VOLTS, units=None):
+    """Transfers until the model's channel reaches the threshold from a zero start."""
+    count, overflow = netlist_channel(netlist, units).count(tap_volts)
+    if overflow:
+        raise MeasureError(f"the model's channel overflows at {tap_volts * 1e3:g} mV")
+    return count
 
 
-def capacitance(elements, nets):
-    """Sum of the cap_cmim instances between the two nets."""
-    total = 0.0
-    for part in elements:
-        if part.model == "cap_cmim" and sorted(part.nodes[:2]) == sorted(nets):
-            values = _parameters(part.rest[1:])
-            width, length = _number(values["w"]) * 1e6, _number(values["l"]) * 1e6
-            total += CMIM_AREA * width * length + CMIM_EDGE * 2 * (width + length)
-    if total <= 0:
-        raise MeasureError(f"no cap_cmim between {nets[0]} and {nets[1]} in the integrator")
-    return total
-
-
-def pedestal_fraction(elements, high=PEDESTAL_TAPS[0], low=PEDESTAL_TAPS[1]):
-    """Share of refp - refn between the pedestal taps, from the rppd string between refn and refp."""
-    segments = []
-    for part in elements:
-        if part.model == "rppd":
-            values = _parameters(part.rest[1:])
-            segments.append((part.nodes[0], part.nodes[1], _number(values["l"]) / _number(values["w"])))
-    squares, node, left = {"refn": 0.0}, "refn", list(segments)
-    while node != "refp":
-        found = [segment for segment in left if node in segment[:2]]
-        if len(found) != 1:
-            raise MeasureError(f"the pedestal divider is not one string at node {node}")
-        left.remove(found[0])
-        last = node
-        node = found[0][1] if found[0][0] == node else found[0][0]
-        squares[node] = squares[last] + found[0][2]
-    if high not in squares or low not in squares:
-        raise MeasureError(f"the pedestal divider does not run from refn to refp through {high} and {low}")
-    return (squares[high] - squares[low]) / squares["refp"]
-
-
-def predicted_step(netlist, tap_volts=TAP_VOLTS, threshold=THRESHOLD_VOLTS):
-    """Differential integrator step (Cs Vin + Cp Vped) / Cf from the netlist's capacitors."""
-    elements = integrator_elements(netlist)
-    sampling, pedestal = capacitance(elements, SAMPLING_NETS), capacitance(elements, PEDESTAL_NETS)
-    feedback = capacitance(elements, FEEDBACK_NETS)
-    step = (sampling * tap_volts + pedestal * pedestal_fraction(elements) * threshold) / feedback
-    if step <= 0:
-        raise MeasureError("the integrator step is not positive")
-    return step
-
-
-def predicted_count(netlist, tap_volts=TAP_VOLTS, threshold=THRESHOLD_VOLTS):
-    """Closed-form count: cycles until n steps reach the threshold."""
-    return math.ceil(threshold / predicted_step(netlist, tap_volts, threshold) - 1e-9)
+def netlist_units(folder, header, netlist):
+    """The corner's value of every cap_cmim geometry in the integrator."""
+    elements = flatten(read_subcircuits(netlist), "integrator")[1]
+    try:
+        geometries = [cmim_geometry(part) for part in elements if part.model == "cap_cmim"]
+    except NetlistError as error:
+        raise MeasureError(str(error)) from error
+    return kit_capacitances(folder, header, geometries)
 
 
 # TRIM AND BASE CODES
@@ -250,7 +211,8 @@ def main():
     corner, supply = os.environ.get("SIGNOFF_CORNER", ""), float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         text = Path(netlist).read_text()
-        prediction, step = predicted_count(text), predicted_step(text)
+        units = netlist_units(folder, header, text)
+        prediction, step = predicted_count(text, units=units), predicted_step(text, units=units)
         time, wave = simulate(folder, header, netlist, corner, supply)
         level = wave["vdda"].max() / 2
         _, count = decode_frame(time, wave["dout"], wave["frame"], level)

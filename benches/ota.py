@@ -334,8 +334,8 @@ def state_lines(figures, instant, hold):
     return lines
 
 
-def ac_runs(figures):
-    """Control lines of every AC run, and {run: its vectors} in the order that wrdata writes them."""
+def ac_runs(figures, loops=tuple(LOOPS), states=("xfer", "hold")):
+    """Control lines of the AC runs, and {run: its vectors} in the order that wrdata writes them."""
     lines, files = [], {}
     gain = {"vtsp": (0.5, 0), "vtsn": (0.5, 180)}
     for instant in ("z", "x"):
@@ -343,13 +343,16 @@ def ac_runs(figures):
         lines += [*injection(gain, True), SWEEP, f"wrdata gain_{instant}.txt {' '.join(GAIN_VECTORS)}", *injection(gain, False), ""]
         files[f"gain_{instant}"] = GAIN_VECTORS
     for state, instant, hold in (("xfer", "x", False), ("hold", "h", True)):
+        if state not in states:
+            continue
         lines.append(f"* LOOPS, 0.4 V, {state} state")
         if hold:
             # In the hold state both plates of the sampling and refresh capacitors and the comparator's top plates
             # float, and at ff the operating point failed with 1e12 Ohm of rshunt.
             lines.append("option rshunt = 1e9")
         lines += state_lines(figures, instant, hold)
-        for loop, (voltage, current, voltages, currents) in LOOPS.items():
+        for loop in loops:
+            voltage, current, voltages, currents = LOOPS[loop]
             for kind, sources, vectors in (("v", voltage, voltages), ("i", current, currents)):
                 run = f"{loop}_{state}_{kind}"
                 lines += [*injection(sources, True), SWEEP, f"wrdata {run}.txt {' '.join(vectors)}", *injection(sources, False)]
@@ -411,6 +414,8 @@ def ac_figures(folder, files):
     figures["dc_gain_db"] = min(figures["gain_zero_db"], figures["gain_swing_db"])
     for state in ("xfer", "hold"):
         for loop in LOOPS:
+            if f"{loop}_{state}_v" not in files:
+                continue
             frequency, voltage = read_run(folder, f"{loop}_{state}_v", files[f"{loop}_{state}_v"])
             _, current = read_run(folder, f"{loop}_{state}_i", files[f"{loop}_{state}_i"])
             found = margin(frequency, middlebrook(loop, voltage, current))
@@ -430,29 +435,35 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def characterise(folder, header, netlist, loops=tuple(LOOPS), states=("xfer", "hold"), extra=""):
+    """Settled transient, then the AC runs asked for and any extra control lines after them in the AC deck:
+    (transient figures, loop figures, misses, transient CPU s, AC CPU s)."""
+    cells = read_subcircuits(Path(netlist).read_text())
+    ports, elements, paths = flatten(cells, CELL)
+    if ports != PORTS:
+        raise MeasureError(f"the {CELL} ports are '{' '.join(ports)}', not '{' '.join(PORTS)}'")
+    added, deck, elements = probed(ports, elements)
+    (folder / f"{CELL}_probed.spice").write_text(probed_text(CELL, ports, added, elements))
+
+    start = children_cpu()
+    (folder / "transient.sp").write_text(transient_deck(header, netlist, paths))
+    figures = transient_figures(run_ngspice(folder, "transient"))
+    transient_cpu = children_cpu() - start
+
+    runs, files = ac_runs(figures, loops, states)
+    (folder / "ac.sp").write_text(AC.format(header=header, stdcells=os.path.expandvars(STDCELLS), netlist=netlist,
+                                            probed=f"{CELL}_probed.spice", instance=ac_instance(ports, added, deck),
+                                            runs=runs + extra))
+    run_ngspice(folder, "ac")
+    loop_figures, misses = ac_figures(folder, files)
+    return figures, loop_figures, misses, transient_cpu, children_cpu() - start - transient_cpu
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="ota."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        cells = read_subcircuits(Path(netlist).read_text())
-        ports, elements, paths = flatten(cells, CELL)
-        if ports != PORTS:
-            raise MeasureError(f"the {CELL} ports are '{' '.join(ports)}', not '{' '.join(PORTS)}'")
-        added, deck, elements = probed(ports, elements)
-        (folder / f"{CELL}_probed.spice").write_text(probed_text(CELL, ports, added, elements))
-
-        start = children_cpu()
-        (folder / "transient.sp").write_text(transient_deck(header, netlist, paths))
-        figures = transient_figures(run_ngspice(folder, "transient"))
-        transient_cpu = children_cpu() - start
-
-        runs, files = ac_runs(figures)
-        (folder / "ac.sp").write_text(AC.format(header=header, stdcells=os.path.expandvars(STDCELLS), netlist=netlist,
-                                                probed=f"{CELL}_probed.spice", instance=ac_instance(ports, added, deck),
-                                                runs=runs))
-        run_ngspice(folder, "ac")
-        loops, misses = ac_figures(folder, files)
-        ac_cpu = children_cpu() - start - transient_cpu
+        figures, loops, misses, transient_cpu, ac_cpu = characterise(folder, header, netlist)
     except MeasureError as error:
         print(f"ota: {error}", file=sys.stderr)
         return 1

@@ -142,3 +142,36 @@ def flatten(cells, name):
         raise MeasureError(f"flattening {name} gave two elements of one name")
     return list(top.ports), elements, paths
 
+
+
+# KIT CAPACITORS AT THE CORNER
+
+UNITS_DECK = """nowtap: cap_cmim values at this corner
+.include {header}
+{sources}
+.control
+ac lin 1 1meg 1meg
+{prints}
+.endc
+.end
+"""
+
+
+def kit_capacitances(folder, header, geometries):
+    """{(w, l): farads} of the kit's cap_cmim at the corner of the header, from one AC point at 1 MHz."""
+    geometries = sorted(set(geometries))
+    if not geometries:
+        raise MeasureError("no cap_cmim to measure")
+    sources = "\n".join(f"va{index} a{index} 0 dc 0 ac 1\nxc{index} a{index} 0 cap_cmim w={width:.6g} l={length:.6g}"
+                        for index, (width, length) in enumerate(geometries))
+    prints = "\n".join(f"let unit{index} = imag(-i(va{index})) / (2 * pi * 1e6)\nprint unit{index}"
+                       for index in range(len(geometries)))
+    (folder / "units.sp").write_text(UNITS_DECK.format(header=header, sources=sources, prints=prints))
+    log = run_ngspice(folder, "units")
+    values = {}
+    for index, geometry in enumerate(geometries):
+        found = re.findall(rf"(?m)^unit{index}\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", log)
+        if len(found) != 1 or not 0 < float(found[0]) < 1e-9:
+            raise MeasureError(f"the units deck printed no capacitance for cap_cmim w={geometry[0]:g} l={geometry[1]:g}")
+        values[geometry] = float(found[0])
+    return values

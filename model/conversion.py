@@ -67,15 +67,26 @@ class Channel:
 # sampling noise set anew in every conversion. A reading is taken at its worst over that phase, for the
 # calibration and the raw conversion independently.
 
+def start_shares(phases=8):
+    """Start values across one step, as shares of it. The last sits just short of a whole step, so that a code edge
+    late in the step is not missed."""
+    return np.append(np.arange(phases) / phases, 1 - 1e-6)
+
+
+def codes_over_phase(channel, vin, phases=8):
+    return [replace(channel, start_volts=channel.start_volts + share * channel.step_volts(vin)).count(vin)
+            for share in start_shares(phases)]
+
+
 def worst_reading_error(raw, calibration, vin, phases=8):
     """Largest |reading - vin| over start values spread across one step, and the codes that gave it."""
-    # The last share sits just short of a whole step, so that a code edge late in the step is not missed.
-    shares = np.append(np.arange(phases) / phases, 1 - 1e-6)
-    raw_codes = [replace(raw, start_volts=raw.start_volts + share * raw.step_volts(vin)).count(vin)
-                 for share in shares]
-    cal_codes = [replace(calibration, start_volts=calibration.start_volts + share * calibration.step_volts(0.0))
-                 .count(0.0) for share in shares]
+    raw_codes, cal_codes = codes_over_phase(raw, vin, phases), codes_over_phase(calibration, 0.0, phases)
     if any(overflow for _, overflow in raw_codes + cal_codes):
         raise CodeError("a conversion overflowed, so no reading exists")
     errors = [(abs(reading_volts(nraw, ncal) - vin), nraw, ncal) for nraw, _ in raw_codes for ncal, _ in cal_codes]
     return max(errors)
+
+
+def largest_code(channel, vin, phases=8):
+    """Largest raw code over the start-value phase, CODE_MAX for an overflow."""
+    return max(code for code, _ in codes_over_phase(channel, vin, phases))

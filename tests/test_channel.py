@@ -13,24 +13,32 @@ UNIT = "w=5.72u l=5.72u"
 
 def netlist(sampling=5, feedback=16, pedestal=1, taps=("pedlo", "pedhi")):
     lines = [".subckt frontend refp refn vssa"]
-    lines += [f"xcsp{index} topp botp cap_cmim {UNIT}" for index in range(sampling)]
-    lines += [f"xcsn{index} topn botn cap_cmim {UNIT}" for index in range(sampling)]
-    lines += [f"xcpedp{index} topp pedp cap_cmim {UNIT}" for index in range(pedestal)]
+    for side in "pn":
+        lines += [f"xcs{side}{index} top{side} bot{side} cap_cmim {UNIT}" for index in range(sampling)]
+        lines += [f"xcped{side}{index} top{side} ped{side} cap_cmim {UNIT}" for index in range(pedestal)]
     lines += [f"xrped0 refn {taps[0]} vssa rppd w=0.5u l=14u", f"xrped1 {taps[0]} {taps[1]} vssa rppd w=0.5u l=4u",
               f"xrped2 {taps[1]} refp vssa rppd w=0.5u l=14u", ".ends"]
-    lines += [".subckt integrator refp refn vssa sump outp", "xfront refp refn vssa frontend"]
-    lines += [f"xcfp{index} sump outp cap_cmim {UNIT}" for index in range(feedback)] + [".ends"]
-    return "\n".join(lines)
+    lines += [".subckt integrator refp refn vssa sump sumn outp outn", "xfront refp refn vssa frontend"]
+    for side in "pn":
+        lines += [f"xcf{side}{index} sum{side} out{side} cap_cmim {UNIT}" for index in range(feedback)]
+    return "\n".join(lines + [".ends"])
 
 
-def extracted(sampling=5, feedback=16):
-    """The same integrator as a flat extraction names it."""
-    lines = [".subckt integrator refp refn vssa sump outp"]
-    lines += [f"X{index} xfront_topp xfront_botp cap_cmim l=5.72u w=5.72u" for index in range(sampling)]
-    lines += [f"X{10 + index} outp sump cap_cmim l=5.72u w=5.72u" for index in range(feedback)]
-    lines += ["X40 xfront_topp xfront_pedp cap_cmim l=5.72u w=5.72u", "X41 vssa vssa cap_cmim l=5.72u w=5.72u",
-              "X50 refn xfront_pedlo vssa rppd l=14u w=0.5u b=0", "X51 xfront_pedhi xfront_pedlo vssa rppd l=4u w=0.5u b=0",
-              "X52 xfront_pedhi refp vssa rppd l=14u w=0.5u b=0", "C0 sump vssa 140f", ".ends"]
+def extracted(sampling=5, feedback=16, feedback_wire=0.0):
+    """The same integrator as a flat extraction names it, with wire capacitance beside Cf if asked."""
+    lines = [".subckt integrator refp refn vssa sump sumn outp outn"]
+    number = 0
+    for side in "pn":
+        for pair, count in ((f"xfront_top{side} xfront_bot{side}", sampling), (f"out{side} sum{side}", feedback),
+                            (f"xfront_top{side} xfront_ped{side}", 1)):
+            for _ in range(count):
+                lines.append(f"X{number} {pair} cap_cmim l=5.72u w=5.72u")
+                number += 1
+        lines.append(f"Cw{side}1 sum{side} vssa 140f")
+        lines.append(f"Cw{side}2 out{side} sum{side} {feedback_wire}f")
+    lines += ["X90 vssa vssa cap_cmim l=5.72u w=5.72u",
+              "X91 refn xfront_pedlo vssa rppd l=14u w=0.5u b=0", "X92 xfront_pedhi xfront_pedlo vssa rppd l=4u w=0.5u b=0",
+              "X93 xfront_pedhi refp vssa rppd l=14u w=0.5u b=0", ".ends"]
     return "\n".join(lines)
 
 
@@ -181,8 +189,8 @@ def test_step_ratio_refuses_a_short_run_or_no_step():
 def test_feedback_capacitors_are_found_below_the_integrator():
     def nested(feedback):
         text = netlist(feedback=feedback)
-        text = text.replace("xcfp0 sump outp", "xfb sump outp integrator_feedback\n.ends\n"
-                            ".subckt integrator_feedback sump outp\nxcfp0 sump outp")
+        text = text.replace("xcfp0 sump outp", "xfb sump sumn outp outn integrator_feedback\n.ends\n"
+                            ".subckt integrator_feedback sump sumn outp outn\nxcfp0 sump outp")
         return text
     assert channel.predicted_count(nested(16), tap_volts=0.0) == 128
     assert channel.predicted_count(nested(8), tap_volts=0.0) == 64
@@ -190,6 +198,7 @@ def test_feedback_capacitors_are_found_below_the_integrator():
 
 def test_a_flat_extraction_gives_the_same_counts():
     assert channel.predicted_step(extracted()) == pytest.approx(channel.predicted_step(netlist()))
+    assert channel.predicted_step(extracted(feedback_wire=40.0)) == pytest.approx(channel.predicted_step(netlist()) * 800 / 840, rel=1e-3)
     assert channel.predicted_count(extracted(), tap_volts=0.0) == 128
     assert channel.predicted_count(extracted(feedback=8), tap_volts=0.0) == 64
 
