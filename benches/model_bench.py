@@ -46,6 +46,13 @@ wrdata noise.txt onoise_spectrum
 """
 
 
+def corner_temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError("SIGNOFF_TEMP gives no temperature for the kT/C estimates") from error
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -128,9 +135,9 @@ def noise_figures(celsius, network, channel, coupling, spectrum, raw, calibratio
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="model."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    celsius = float(os.environ.get("SIGNOFF_TEMP", "27"))
     cpu = {}
     try:
+        celsius = corner_temperature()
         network, fraction, coupling, unit = netlist_capacitors(folder, header, netlist)
         start = children_cpu()
         loop, spectrum, _ = loop_figures(folder, header, netlist)

@@ -133,6 +133,7 @@ def test_the_bench_prints_nothing_when_the_netlist_lacks_the_comparator(tmp_path
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert model_bench.main() == 1
     output = capsys.readouterr()
     assert output.out == ""
@@ -148,3 +149,13 @@ def test_the_model_asks_for_four_ac_runs_and_a_noise_run_without_klu():
     deck = model_bench.ota.AC + model_bench.NOISE_LINES
     assert "klu" not in deck.lower()
     assert "noise v(otap,otan)" in model_bench.NOISE_LINES
+
+
+@pytest.mark.parametrize("value", [None, "", "warm"])
+def test_a_missing_temperature_is_refused(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", value)
+    with pytest.raises(spicetools.MeasureError):
+        model_bench.corner_temperature()
