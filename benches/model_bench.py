@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import resource
 import sys
 import tempfile
 from collections import Counter
@@ -38,6 +37,7 @@ SCHEDULE = Schedule([Segment("cal", 4, cal=True), Segment("zero", 4),
 THRESHOLD_RAMP = {"step": "0.25m", "low": "-4m", "cycles": 32}
 
 # KLU is left out because it breaks .noise. The servos hold the transfer state at 0.4 V, as the last loop run left it.
+# The noise plots are numbered on from the AC runs, so the spectrum is reached as the previous plot.
 NOISE_LINES = """
 * NOISE, 0.4 V, xfer state
 noise v(otap,otan) vtsp dec 20 1k 10g
@@ -51,11 +51,6 @@ def corner_temperature():
         return float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         raise MeasureError("SIGNOFF_TEMP gives no temperature for the kT/C estimates") from error
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # CAPACITORS
@@ -139,13 +134,13 @@ def main():
     try:
         celsius = corner_temperature()
         network, fraction, coupling, unit = netlist_capacitors(folder, header, netlist)
-        start = children_cpu()
+        start = ota.children_cpu()
         loop, spectrum, _ = loop_figures(folder, header, netlist)
-        cpu["ota"] = children_cpu() - start
+        cpu["ota"] = ota.children_cpu() - start
         threshold = threshold_error(folder, header, netlist)
-        cpu["threshold"] = children_cpu() - start - cpu["ota"]
+        cpu["threshold"] = ota.children_cpu() - start - cpu["ota"]
         segments = integrator_segments(folder, header, netlist)
-        cpu["integrator"] = children_cpu() - start - cpu["ota"] - cpu["threshold"]
+        cpu["integrator"] = ota.children_cpu() - start - cpu["ota"] - cpu["threshold"]
 
         calibration = calibrated_channel(network, fraction, loop, *segments["cal"], threshold)
         raw = calibrated_channel(network, fraction, loop, *segments["zero"], threshold)
@@ -200,7 +195,7 @@ def main():
         "ota_cpu_s": cpu["ota"],
         "threshold_cpu_s": cpu["threshold"],
         "integrator_cpu_s": cpu["integrator"],
-        "cpu_s": children_cpu(),
+        "cpu_s": ota.children_cpu(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
