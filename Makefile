@@ -44,9 +44,18 @@ crossings: rtl layout
 unit:
 	python3 -m pytest -q tests
 
-# Every configuration, the whole channel first because its measure bench is the longest run
+# Every configuration at once: the channel's single-threaded measure run sets the wall time, so the other
+# configurations run beside it and print their logs when it ends.
+MAIN_CONFIG := signoff/nowtap.toml
+OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 signoff: rtl layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build/logs; status=0; pids=""; \
+	for config in $(OTHER_CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do echo; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: rtl unit signoff

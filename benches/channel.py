@@ -1,6 +1,5 @@
 import csv
 import os
-import re
 import sys
 import tempfile
 from pathlib import Path
