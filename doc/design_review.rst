@@ -7,7 +7,7 @@ the longest run) and reported only faults with a failing case. A second reading 
 keeps each finding with its fix and the test or run that covers it. Rows D0 to D4 come from a review of the
 binary-stage delay line that replaced the tapped line after the first CI run, and D5 from the coarse pre-delay that
 followed. Rows S1 to S7 and m6 to m10 come from a review of the first cut of the whole channel, checked by short runs of
-single blocks.
+single blocks. Rows T1 and t1 to t5 come from a review of the channel with its integrator core drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,8 @@ single blocks.
      - serious
      - Input pair and sinks sized together for sigma(Vos) of 0.5 mV. The pedestal is one unit switched across rppd taps
        50 mV apart.
-     - range_minus5mv and the mc bench (not built yet, listed in signoff/pending)
+     - model bench at every corner (range_minus5mv, the largest raw code at -5 mV over the start-value phase); mc
+       bench (code_minus5mv for each seed)
    * - R4
      - Only comp_q ended a conversion, so an input below range or a dead comparator left busy high for good.
      - serious
@@ -59,12 +60,14 @@ single blocks.
      - Cc of 2 units could not reach 3 mV of comparator offset.
      - minor
      - Cc is 8 units per side.
-     - comparator schematic; mc bench (not built yet)
+     - threshold bench at every corner (comparator_threshold); mc bench (threshold_offset_mv for each seed)
    * - m2
      - The noise estimate counted only the sampling kT/C at 27 C.
      - minor
      - Transfer and comparator noise at 105 C are counted, about 75 uV rms per reading.
-     - model (not built yet)
+     - model bench at every corner: kT/C of the sampling and pedestal capacitors at the corner's temperature, the
+       OTA's .noise in the transfer state and kT/C of the comparator's coupling capacitors, each printed as an
+       estimate (noise_rms_mv)
    * - m3
      - vcmi made as 10 uA through rppd rose to 0.33 V at wcs and left 50 mV of tail headroom at ss_cold.
      - minor
@@ -222,10 +225,56 @@ single blocks.
      - start_raw before any start shifted out Ncal = 0, which no reading can use.
      - minor
      - With no calibration stored the controller sends Ncal = 1023, the code that the code reader refuses.
-     - rtl/nowtap_ctrl.sv; model tests of the code reader; the controller's self-checking bench is not built yet
+     - rtl/nowtap_ctrl.sv; tests/test_read.py (make read refuses Ncal = 0 and 1023); the controller's self-checking
+       bench is not built yet (signoff/pending)
    * - m10
      - The measure deck's 41 us ended before the frame if Ncal + Nraw exceeded about 206.
      - minor
      - The stop time follows from the warm-up and the largest counts allowed (192 and 96), and the run stops once
        done has risen.
      - measure bench; tests/test_measure_decode.py
+   * - T1
+     - The trim search chooses trim and base knowing the corner. At ss, a part trimmed at 105 C (trim 7, base 2) and
+       used at -40 C samples code 0 2.59 ns after s0 with a mean step of 1.159 ns, and one trimmed at -40 C (trim 12)
+       and used at 105 C samples code 0 2.50 ns before s0 with 0.866 ns. Every delay row passes, because each corner
+       runs its own searched codes.
+     - serious
+     - The rows stand as the specification writes them (a per-corner trim with its code reported). The datasheet
+       states the trim table and that the trim must follow temperature. An on-chip trim loop that refers the
+       instants to rising clock edges is the first addition after the specification stands.
+     - delay bench at every corner (trim_code, base_code, delay_table, and delay_instants, which holds the 32 instants
+       of each corner in benches/instants.csv); the datasheet is not written yet (signoff/pending)
+   * - t1
+     - The strobe leaves on the falling clock edge, so every instant moves 0.4 ns for each percent of duty-cycle
+       error. The benches run a 50.0% clock.
+     - minor
+     - The datasheet states the sensitivity. The trim loop will refer the instants to rising edges.
+     - the datasheet is not written yet (signoff/pending)
+   * - t2
+     - xfer is a combinational decode of the slot counter, so a routed controller can pass through 11 between s1 and
+       s2 and drop phi2 in the middle of a transfer. The co-simulation's single 200 ps delay cannot show it.
+     - minor
+     - Every controller output that drives the channel comes from a flop.
+     - not repaired yet; the controller's bench and flow are listed in signoff/pending
+   * - t3
+     - A bounce rings both ways, and a tap below about -10 mV never reaches the threshold, so an aggressor shaped to
+       stay inside -5 to +100 mV would hide the overflows of a real tap.
+     - minor
+     - The aggressor testbench takes its package and substrate values from the reference paper "Substrate noise
+       coupling: a pain for mixed-signal systems" and is not shaped. A polarity-swap mode comes after the
+       specification stands.
+     - wave bench at every corner (overflow_points)
+   * - t4
+     - Above about 60 mV one code is several mV wide (9.45 mV at +100 mV), so one conversion per point cannot
+       reconstruct a large waveform within 2 mV rms.
+     - minor
+     - Averaging conversions with independent start values is a later mode.
+     - wave bench at every corner (recon_rms_mv, the stretch row reconstruction)
+   * - t5
+     - The remaining benches add about 15,000 CPU s, which seven cores absorb beside the single-threaded measure run,
+       with no room for a second whole-channel deck.
+     - minor
+     - No whole-channel deck is added. The new benches have budgets (model 5 minutes, wave 3 minutes a corner), the
+       planted sampling fault reruns the model bench instead of 20 mc seeds, and the core's configuration runs beside
+       the channel's.
+     - CI's wall and CPU times, printed by .ci/run and recorded in the README
