@@ -7,6 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import instants as instant_table
+
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 TRIM_TABLE = ROOT / "benches" / "trim_codes.csv"
@@ -342,6 +344,13 @@ def report(bench, trim, base):
     print(f"code0_ns = {instants[0] * 1e9:.4f}")
     print(f"code31_ns = {instants[-1] * 1e9:.4f}")
     print(f"code0_error_steps = {abs(instants[0]) / mean:.4f}")
+
+    # SAMPLING-INSTANT TABLE
+    instant_table.write_rows(os.path.join(WORK, "instants.csv"), {CORNER: instants},
+                             f"delay bench at {CORNER}, trim {trim} and base {base}, phi1e falling after the s0 clock edge")
+    verdict, message = instant_table.agrees(instants, instant_table.TABLE, CORNER)
+    print(f"instants against the table: {message}")
+    print(f"instants_agree = {verdict}")
 
 
 def reference_check():
