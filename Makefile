@@ -60,5 +60,8 @@ SEEDS ?= 20
 mc: rtl layout
 	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS)
 
-wave:
-	@echo "make $@: the aggressor testbench and the reconstruction are not built yet (signoff/pending)"; exit 1
+# Aggressor testbench and the model's reconstruction at one corner, drawn into doc/, for example make wave CORNER=ss
+CORNER ?= tt
+wave: layout
+	signoff sim $(CONFIG) wave --corner $(CORNER)
+	python3 tools/plot_wave.py build/signoff/nowtap.sim.wave/spec/wave/$(CORNER) $(CORNER) doc/wave_$(CORNER).png
