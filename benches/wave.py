@@ -90,12 +90,10 @@ def sampled_tap(waves):
 # CHANNEL FROM THE NETLIST
 
 def channel_ratios(netlist_text):
-    """(Cs/Cf, pedestal in input volts) from the integrator's capacitors and pedestal divider."""
-    elements = channel.integrator_elements(netlist_text)
-    sampling = channel.capacitance(elements, channel.SAMPLING_NETS)
-    pedestal = channel.capacitance(elements, channel.PEDESTAL_NETS)
-    feedback = channel.capacitance(elements, channel.FEEDBACK_NETS)
-    return sampling / feedback, pedestal * channel.pedestal_fraction(elements) * THRESHOLD_VOLTS / sampling
+    """(Cs/Cf, pedestal in input volts) of the model's channel from the integrator's capacitors, with their
+    parasitics, and its pedestal divider."""
+    model = channel.netlist_channel(netlist_text)
+    return model.cs_over_cf, model.pedestal_volts
 
 
 def start_shares(count, seed=SEED):

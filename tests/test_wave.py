@@ -18,13 +18,14 @@ UNIT = "w=5.72u l=5.72u"
 
 
 def integrator(sampling=5, feedback=16):
-    lines = [".subckt integrator refp refn vssa sump outp"]
-    lines += [f"X{index} xfront_topp xfront_botp cap_cmim {UNIT}" for index in range(sampling)]
-    lines += [f"X{20 + index} outp sump cap_cmim {UNIT}" for index in range(feedback)]
-    lines += [f"X40 xfront_topp xfront_pedp cap_cmim {UNIT}"]
-    units = ["refp pd1", "pd1 pd2", "pd2 pd3", "pd3 pd4", "pd4 pd5", "pd5 xfront_pedhi", "xfront_pedhi xfront_pedlo",
-              "xfront_pedlo refn"]
-    lines += [f"X{50 + index} {nets} vssa rppd w=0.5u l=19u b=0" for index, nets in enumerate(units)]
+    """A flat two-sided integrator with 50 fF units and the pedestal taps an eighth of refp - refn apart."""
+    lines = [".subckt integrator refp refn vssa sump sumn outp outn"]
+    for side in "pn":
+        lines += [f"xcs{side}{index} xfront_top{side} xfront_bot{side} cap_cmim {UNIT}" for index in range(sampling)]
+        lines += [f"xcf{side}{index} out{side} sum{side} cap_cmim {UNIT}" for index in range(feedback)]
+        lines += [f"xcped{side} xfront_top{side} xfront_ped{side} cap_cmim {UNIT}"]
+    lines += ["xr0 refn xfront_pedlo vssa rppd w=0.5u l=14u b=0", "xr1 xfront_pedlo xfront_pedhi vssa rppd w=0.5u l=4u b=0",
+              "xr2 xfront_pedhi refp vssa rppd w=0.5u l=14u b=0"]
     return "\n".join(lines + [".ends"])
 
 
