@@ -477,3 +477,17 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Fix: a ninth share just short of a whole step. A three-seed run then read zero_reading_mv 0.066 to 0.178 mV, where a
   seed whose raw and calibration edges lie a code apart reads two codes at its worst.
 
+
+## Model bench read a unit capacitor of 191 fF at tt
+
+- Seen in: the first model bench run at tt on the extracted core, which printed unit_ff = 190.97.
+- Cause: the printed unit was a mean over the four cap_cmim geometries of the integrator and the comparator, so the
+  larger Cf and Cc plates pulled it up. The unit feeds only the printed figure, so no row moved.
+- Fix: the unit is the integrator's most common cap_cmim geometry at the corner's value, which reads 49.99 fF at tt.
+
+## Wave bench refused its own test integrator
+
+- Seen in: the wave bench's unit test after its capacitor ratio moved to the model's channel.
+- Cause: the test netlist held the + side only, and the model balances the charge of both summing nodes, so it found
+  no capacitor between sumn and the - bottom plate and stopped, as it must.
+- Fix: the test netlist holds both sides, with the pedestal taps an eighth of refp - refn apart.
