@@ -34,7 +34,7 @@ typ: rtl layout
 	signoff sim $(CONFIG) channel --corner tt
 
 corners: rtl layout
-	signoff sim $(CONFIG) channel ota startup hold threshold delay
+	signoff sim $(CONFIG) channel ota startup hold threshold delay model wave
 
 # Block benches where passives and transistors sit at opposite extremes, recorded outside CI
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot

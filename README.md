@@ -18,7 +18,8 @@ s0 and runs through a current-starved delay line. The line has a pre-delay of th
 with inverters 5.5 times wider), three base stages (1, 2 and 4 taps) that put code 0 on the s0 edge, and five line
 stages (1 to 16 taps) selected by the tap code. A stage whose bit is clear holds its chain, so only the taps in use
 switch. trim[3:0] sets the starving current so that a tap is 1 ns at each corner. benches/trim_codes.csv holds the trim
-and base that the delay bench's search chooses at each corner.
+and base that the delay bench's search chooses at each corner, and benches/instants.csv the 32 sampling instants that
+those codes give, which the wave bench reads.
 
 ```
  clk ─┬──────────────────────────────► nowtap_ctrl (SystemVerilog) ──► busy, done, frame, dout, overflow
@@ -53,47 +54,106 @@ negative half of every row mirrors the positive half about a central trunk spine
 ## Results
 
 The figures below come from two `.ci/run` runs on clean clones with an empty HOME, where every bench simulated the
-extracted integrator core and the other blocks as schematics. The run of f459291 came before three repairs: the NMOS
-booster's capacitor grew to 100 fF, the CMFB's refresh nodes are shielded in the layout, and the CMFB's switches are
-twice as wide (doc/failures.md). The run of 3213bf2, with those repairs, took 81 minutes of wall time and ended with
-SIGNOFF OPEN for the channel (every failure is on the pending list) and SIGNOFF PASS for the integrator core. The whole
-channel runs with the controller in the loop through ngspice's d_cosim on Icarus.
+extracted integrator core and the other blocks as schematics. The run of 3213bf2 closed every transistor row at the
+five corners. The run of 6c7456d added the model bench, the wave bench and the delay bench's table of sampling
+instants, and gave the channel bench the model's prediction. Its `make test` took 86 minutes of wall time and 5.7 CPU-hours,
+and ended with SIGNOFF OPEN for the channel (every failure is on the pending list) and SIGNOFF PASS for the integrator
+core. The four rows that failed are the controller's, which is not verified yet. Both of the channel's planted faults and
+the core's were caught. The whole channel runs with the controller in the loop through ngspice's d_cosim on Icarus.
 
-| Row | Limit | CI run of f459291 | Corners | Bench | CI run of 3213bf2 |
+| Row | Limit | Corners | Bench | CI run of 3213bf2 | CI run of 6c7456d |
 |---|---|---|---|---|---|
-| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | 0.078 (Ncal 129, Nraw 64, reading 10.078 mV) | tt | measure | 0.078 (Ncal 129, Nraw 64, reading 10.078 mV) |
-| supply_current | at most 0.6 mA | 0.257 mA | tt | measure | 0.257 mA |
-| channel_code: count at +100 mV | 11 to 13 | 12 at every corner | all five | channel | 12 at every corner |
-| channel_count: count minus prediction | at most 1 | 0 at every corner | all five | channel | 0 at every corner |
-| channel_clipping: last step ratio | at least 0.9 | 0.9979 (ff_hot) to 1.0002 (ff) | all five | channel | 0.9967 (ff) to 1.0011 |
-| channel_first_step (own row) | 0.9 to 1.1 | 0.9972 (ss) to 1.0069 (ff_hot) | all five | channel | 0.9911 (ss) to 1.0082 |
-| channel_step (own row): mean of four steps over the capacitor step | 0.95 to 1.05 | 1.0049 (ss) to 1.0076 (ff_hot) | all five | channel | 1.0040 to 1.0081 (ff) |
-| ota_gain | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota | 70.46 (ss) to 85.51 |
-| ota_stability | at least 60 deg | 57.4 (ff), not met; 60.3 (ff_hot) to 66.7 (ss_cold) | all five | ota | 61.26 (ff) to 67.86 |
-| cmfb_startup | at most 20 mV | 22.3 at ss_cold, not met; 1.9 (ff) to 2.9 (ss) | all five | startup | 2.14 to 4.89 (ss_cold) |
-| cmfb_warmup (own row) | at most 24 cycles | 26 at ss_cold, not met; 1 elsewhere | all five | startup | 1 to 2 cycles |
-| hold_sum_cm_drift (own row) | at most 20 mV | 1.60 (ss) to 7.51 (ff_hot) | all five | hold | 0.014 to 8.56 (ff_hot) |
-| hold_minus5_step (own row) | at least 0.5 | 0.955 (ss_cold) to 0.983 (tt) | all five | hold | 0.948 (ff_hot) to 0.984 |
-| comparator_threshold (own row) | at most 2 mV | 0.061 (ss) to 0.312 (ff) | all five | threshold | 0.061 to 0.312 (ff) |
-| delay_step_min, delay_step_max | 0.85 to 1.15 ns | 0.917 (ss) to 1.093 (tt) | all five | delay | 0.917 (ss) to 1.093 (tt) |
-| delay_monotonic | 1 | 1 | all five | delay | 1 |
-| delay_code0 (own row): code 0 from s0 | at most 0.5 steps | 0.034 (ff) to 0.259 (ff_hot) | all five | delay | 0.034 to 0.259 (ff_hot) |
-| delay_table (own row) | 1 | 1 | all five | delay | 1 |
-| mc_zero: zero-input reading, 20 seeds | at most 0.5 mV | 0.043 to 0.093 | tt | mc | 0.050 to 0.181 |
-| mc_10mv: 10 mV reading minus 10 mV, 20 seeds | at most 1 mV | 0.079 to 0.417 | tt | mc | 0.175 to 0.467 |
-| mc_raw_offset (stretch) | reported | -2.52 to +0.82 mV | tt | mc | -1.91 to +2.08 mV |
-| zero_residual (stretch) | at most 0.15 mV | 0.093 at worst | tt | mc | 0.181 at worst, not met (signoff/pending) |
-| core_gain (drawn core) | at least 66 dB | 70.4 (ss) to 85.5 (ff) | all five | ota in signoff/nowtap_core.toml | 70.46 to 85.51, SIGNOFF PASS for the core |
+| measure_typ: reading at +10 mV minus 10 mV | at most 1 mV | tt | measure | 0.078 (Ncal 129, Nraw 64, reading 10.078 mV) | 0.078 (Ncal 129, Nraw 64, reading 10.078 mV) |
+| supply_current | at most 0.6 mA | tt | measure | 0.257 mA | 0.257 mA |
+| channel_code: count at +100 mV | 11 to 13 | all five | channel | 12 at every corner | 12 at every corner |
+| channel_count: count minus the model's prediction | at most 1 | all five | channel | 0 at every corner | 0 at every corner (prediction 12) |
+| channel_clipping: last step ratio | at least 0.9 | all five | channel | 0.9967 (ff) to 1.0011 | 0.9967 (ff) to 1.0011 (ss) |
+| channel_first_step (own row) | 0.9 to 1.1 | all five | channel | 0.9911 (ss) to 1.0082 | 0.9911 (ss) to 1.0082 (ff_hot) |
+| channel_step (own row): mean of four steps over the model's step | 0.95 to 1.05 | all five | channel | 1.0040 to 1.0081 (ff), against the capacitor step alone | 0.9996 (ss) to 1.0029 (ff) |
+| reading_10mv: calibrated 10 mV reading minus 10 mV, worst over the start values | at most 1 mV | all five | model | not built | 0.230 at every corner (Nraw 65, Ncal 129) |
+| range_minus5mv: largest raw code at -5 mV | at most 1022 | all five | model | not built | 262 (ss_cold) to 265 (ff_hot) |
+| model_agreement: output after 16 transfers at 10 mV, model minus transistors | at most 2 mV | all five | model | not built | 0.008 (ff_hot) to 1.066 (ss) |
+| ota_gain | at least 66 dB | all five | ota | 70.46 (ss) to 85.51 | 70.46 (ss) to 85.51 (ff) |
+| ota_stability | at least 60 deg | all five | ota | 61.26 (ff) to 67.86 | 61.26 (ff) to 67.86 (ss_cold) |
+| cmfb_startup | at most 20 mV | all five | startup | 2.14 to 4.89 (ss_cold) | 2.14 (ss) to 4.89 (ss_cold) |
+| cmfb_warmup (own row) | at most 24 cycles | all five | startup | 1 to 2 cycles | 1 to 2 cycles |
+| hold_sum_cm_drift (own row) | at most 20 mV | all five | hold | 0.014 to 8.56 (ff_hot) | 0.014 (ss_cold) to 8.56 (ff_hot) |
+| hold_minus5_step (own row) | at least 0.5 | all five | hold | 0.948 (ff_hot) to 0.984 | 0.948 (ff_hot) to 0.983 (tt) |
+| comparator_threshold (own row) | at most 2 mV | all five | threshold | 0.061 to 0.312 (ff) | 0.061 (ss) to 0.312 (ff) |
+| delay_step_min, delay_step_max | 0.85 to 1.15 ns | all five | delay | 0.917 (ss) to 1.093 (tt) | 0.917 (ss) to 1.093 (tt) |
+| delay_monotonic | 1 | all five | delay | 1 | 1 |
+| delay_code0 (own row): code 0 from s0 | at most 0.5 steps | all five | delay | 0.034 to 0.259 (ff_hot) | 0.034 (ff) to 0.259 (ff_hot) |
+| delay_table (own row) | 1 | all five | delay | 1 | 1 |
+| delay_instants (own row): the 32 instants against benches/instants.csv | 1 | all five | delay | not built | 1 |
+| mc_zero: zero-input reading, 20 seeds | at most 0.5 mV | tt | mc | 0.050 to 0.181 | 0.050 to 0.181 |
+| mc_10mv: 10 mV reading minus 10 mV, 20 seeds | at most 1 mV | tt | mc | 0.175 to 0.467 | 0.175 to 0.467 |
+| mc_raw_offset (stretch) | reported | tt | mc | -1.91 to +2.08 mV | -1.91 to +2.08 mV |
+| zero_residual (stretch) | at most 0.15 mV | tt | mc | 0.181 at worst, not met | 0.181 at worst, not met (signoff/pending) |
+| reconstruction (stretch): 32-point rms error against the probed tap | at most 2 mV | all five | wave | not built | 0.132 (ff) to 0.249 (ss), no point overflowed |
+| core_gain (drawn core) | at least 66 dB | all five | ota in signoff/nowtap_core.toml | 70.46 to 85.51, SIGNOFF PASS for the core | 70.46 to 85.51, SIGNOFF PASS for the core |
 
-The mc figures use the model's start-value spread up to the end of the step, where a seed whose raw and
-calibration code edges lie a code apart reads two codes at its worst (doc/failures.md).
+The channel's prediction is the model's count at +100 mV with the parameters that the corner's netlist gives: the
+sampling, pedestal and feedback capacitors and the parasitics of the summing nodes, found by the nets that they join
+and valued at the corner by a small AC deck of the kit's cap_cmim, and the pedestal divider. The channel bench does
+not characterise the OTA's gain, the offset or the comparator's threshold, which the model bench shows to move the
+count at +100 mV by far less than a step. The mc figures come from the same conversion equations fed with each seed's
+integrator steps, start values, OTA gain and comparator threshold from transistor runs of the extracted core, each
+reading at its worst over start values spread across one integrator step. The OTA draws 167 uA (ss_cold) to 184 uA
+(ff_hot) in the ota bench of the run of 3213bf2, against its 200 uA budget.
 
-The channel's prediction is the closed-form count from the capacitors and the pedestal divider in the simulated
-netlist, n (Cs Vin + Cp Vped) / Cf reaching 0.4 V, with the capacitors found by the nets they join, so it reads the
-extraction as well as the schematic. The model bench is not built yet. The mc figures come from the model's conversion
-equations fed with each seed's integrator steps, start values, OTA gain and comparator threshold from transistor runs
-of the extracted core, each reading at its worst over start values spread across one integrator step. The OTA draws
-167 uA (ss_cold) to 184 uA (ff_hot) in the ota bench, against its 200 uA budget.
+### Model
+
+The model (model/) is the conversion of integrate-to-threshold written out as its equations, one module a concern:
+the capacitors found by net (capacitors.py), the pedestal divider (pedestal.py), the charge balance of a transfer
+(step.py), finite gain as a step loss and an output leak each transfer (gain.py), the settling of a two-pole loop over
+the 65 ns transfer window of tap code 31 (settling.py), the count and the reading over the start-value phase
+(conversion.py), the noise (noise.py) and the assembly of one corner's channel (parameters.py). The model bench
+(benches/model_bench.py) takes every parameter from its own block decks at the corner: the OTA's gain, unity-gain
+frequency and phase margin from the ota bench's transfer-state AC loop gain, the start value and the input offset
+from an integrator run at 0 V (a calibration segment and a zero-input segment of four transfers each, with the real
+comparator as load), the threshold error from a slow ramp of the comparator, and the capacitors from the netlist.
+The reference for model_agreement is a third segment of the same deck, 16 transfers at 10 mV after its own reset,
+whose outputs feed nothing but the comparison.
+
+The noise figures are estimates, because ngspice has no periodic noise analysis. Each sample carries kT/C of the
+sampling and pedestal capacitors at the corner's temperature and the OTA's output noise from .noise in the transfer
+state, integrated over the loop's bandwidth and referred to the input, and each decision carries kT/C of the
+comparator's coupling capacitors. The StrongARM's own input-pair noise is not estimated. A check deck found that the
+kit's rppd gives the thermal noise of its resistance in .noise (12.74 nV/sqrt(Hz) for 9.79 kohm at 27 C), and a
+pytest test keeps it so.
+
+| Corner | Noise per sample, input-referred (mV rms) | Noise per decision (mV rms) | Noise of a 10 mV reading (mV rms) | Model after 16 transfers (mV) | Transistors (mV) |
+|---|---|---|---|---|---|
+| tt | 0.258 | 0.144 | 0.040 | 100.19 | 100.07 |
+| ss | 0.281 | 0.154 | 0.043 | 101.00 | 99.93 |
+| ss_cold | 0.218 | 0.121 | 0.034 | 100.33 | 100.06 |
+| ff | 0.241 | 0.134 | 0.037 | 100.07 | 99.97 |
+| ff_hot | 0.309 | 0.170 | 0.048 | 100.06 | 100.05 |
+
+The model and the transistors differ most at ss (1.07 mV), where the zero-input segment's start value reads 1.12 mV
+against 0.29 to 0.40 mV at the other corners. The model uses that start value for the reference segment too, so a
+start value that differs from one reset to the next shows up here. Its cause was not isolated. At ss_cold the
+calibration segment, which follows a warm-up of four cycles, starts at -0.48 mV against +0.40 mV for the zero-input
+segment, and the mc bench has the same order of segments.
+
+### Aggressor waveform
+
+benches/aggressor.sp drives the core's supply current as triangular pulses (1 ns rise, 3 ns fall) on every rising
+clock edge through the package inductance and resistance of the core's supply and ground and the on-chip decoupling,
+into a lumped substrate RC network from the core's ground ties to the tap, which the front end's schematic loads in
+its track phase. The switched charge follows equation 1 of "Substrate noise coupling: a pain for mixed-signal systems"
+(Section 2) with an activity of 0.15, and the package resonance lies at 56 MHz by its equation 2 (Section 4), beside
+the 55 MHz of the paper's test chip. The substrate's resistivity (18 ohm cm) is the paper's, and the core and package
+values are chosen and give their reasons in the deck. The waveform is what the network gives. It swings the tap from
+-7.3 to +9.0 mV at tt and -8.1 to +10.0 mV at ff, so no point of this bench overflows.
+
+The wave bench (benches/wave.py) takes each code's sampling instant at the corner from benches/instants.csv, which the
+delay bench writes and checks in every run, reads the tap across Cs at that instant, converts each point through the
+model with a fixed-seed start value, and reads it back. The reconstruction error is 0.13 to 0.25 mV rms, most of it
+the tap's change across the sampling network (0.13 to 0.24 mV rms between the probed and the sampled tap). The
+charge injection when phi1e opens is not modelled.
+
+![Reconstruction of the aggressor waveform at ss](doc/wave_ss.png)
 
 The trim search chose the codes of benches/trim_codes.csv again after the delay line's change:
 
@@ -132,15 +192,17 @@ The tests, as CI runs them (`.ci/run` installs the Python packages and then call
     make test
 
 `make test` builds the controller for d_cosim from source, runs the pytest tests of the bench measurements and the
-model, then `signoff run` whole on each configuration in signoff/ (signoff/nowtap.toml for the channel, then
-signoff/nowtap_core.toml for the integrator core), and prints signoff/pending.
+model, then `signoff run` whole on each configuration in signoff/ (signoff/nowtap.toml for the channel, and beside it
+signoff/nowtap_core.toml for the integrator core, whose log is printed after the channel's), and prints
+signoff/pending. `.ci/run` prints the wall and CPU time of `make test` on its last line.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make corners` | the channel and block benches at every corner, without signing off |
-| `make read RAW=64 CAL=128` | the reading in mV from a code pair; a garbled, zero or overflow code (1023) gives no reading |
+| `make corners` | the channel, block, model and wave benches at every corner, without signing off |
+| `make read RAW=64 CAL=128` | the reading in mV from a code pair; a garbled, negative, fractional, zero, overflowed (1023) or out-of-range (1024 and above) code, or a pair with no calibration (Ncal 0 or 1023), gives a message, a non-zero exit and no reading |
+| `make wave CORNER=ss` | the wave bench at one corner (tt by default) and its picture, doc/wave_CORNER.png |
 | `make mc SEEDS=20` | the mismatch bench at typical with fixed seeds |
 | `make crossings` | the ota, startup, hold and threshold benches with passives and transistors at opposite extremes, at 1.08 V and both ends of the temperature range (benches/crossings.toml) |
 | `make layout` | draws the integrator core into build/layout/integrator.gds with the kit's KLayout PCells |
@@ -154,46 +216,50 @@ signoff/nowtap.toml names, and signoff/nowtap_core.toml holds the drawn integrat
 (signoff/nowtap_core.limits.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 all that failed is on the pending list. The planted faults are [[fault]] entries in the configurations, with their
 patches in tests/faults/: latch_half_width (one latch NMOS at half width, caught by comparator_threshold),
-sampling_unit_missing (a sampling unit left out of each side in the schematic and the array, caught by mc_10mv at
-2.1 mV in a two-seed run) and tap_via_missing (the n-taps' vias left out of the core's layout, caught by LVS).
+sampling_unit_missing (a sampling unit left out of each side in the schematic and the array, caught by
+reading_10mv, which read 2.14 mV at tt in a signoff sim run of the patched tree) and tap_via_missing (the n-taps' vias left out of the core's layout, caught by LVS).
 
 ## Run times
 
-The whole-channel decks (channel and measure), the startup and hold decks and the mc bench's integrator deck run
-trapezoidal integration with KLU at reltol 1e-4, and the delay, ota and threshold decks keep gear at reltol 1e-4. The
-rig ramps the supply in 200 ns and releases reset at 400 ns, and the controller warms up for 8 integrator cycles, where
-the startup bench needs 2 at worst. Each whole-channel deck stops once the frame has gone out. The channel deck caps
-its step with a temporary breakpoint every 200 ps from s0 - 2 ns to s0 + 0.5 ns and from s0 + 14 ns to s0 + 19 ns,
-where the strobe leaves the base stages, because without a cap it stopped with 'timestep too small' at ff
-(doc/failures.md). The extraction holds one transistor a finger (233 in the integrator against 84 instances in its
-schematic), and every transistor is evaluated at every Newton iteration. CPU times are ngspice's (`rusage all`) from
-the clean-clone CI runs, with up to eight runs sharing the machine's eight cores. The run of f459291 had the settings
-noted in its column, and the run of 3213bf2 those of the second column.
+The whole-channel decks (channel and measure), the startup and hold decks and the integrator decks of the mc and
+model benches run trapezoidal integration with KLU at reltol 1e-4, and the delay, ota, threshold and aggressor decks
+keep gear at reltol 1e-4. The rig ramps the supply in 200 ns and releases reset at 400 ns, and the controller warms up
+for 8 integrator cycles, where the startup bench needs 2 at worst. Each whole-channel deck stops once the frame has
+gone out. The channel deck caps its step with a temporary breakpoint every 200 ps from s0 - 2 ns to s0 + 0.5 ns and
+from s0 + 14 ns to s0 + 19 ns, where the strobe leaves the base stages, because without a cap it stopped with
+'timestep too small' at ff (doc/failures.md). The extraction holds one transistor a finger (233 in the integrator
+against 84 instances in its schematic), and every transistor is evaluated at every Newton iteration. CPU times are
+ngspice's (`rusage all`, or the children's CPU time in a command bench) from the clean-clone CI runs, with up to ten
+runs sharing the machine's eight cores in the run of 6c7456d, where the core's configuration ran beside the
+channel's.
 
-| Run | Options | Simulated | CPU time, CI run of f459291 | CPU time, CI run of 3213bf2 | Budget |
+| Run | Options | Simulated | CPU time, CI run of 3213bf2 | CPU time, CI run of 6c7456d | Budget |
 |---|---|---|---|---|---|
-| measure bench at tt | trap, KLU | 34.4 us, to the end of the frame | 4,548 s (132 s a us), 219,327 points | 4,238 s (123 s a us), 219,656 points | 45 minutes, not met |
-| channel bench, each corner | trap, KLU, 200 ps breakpoints in two windows a cycle | 4.94 us | 1,096 (ss) to 1,220 s (ff) with a 100 ps limit | 675 (ss) to 799 s (ff), 33,390 to 38,203 points | 12 minutes, not met at ff |
-| delay bench, each corner (search and 32 codes) | gear, 0.25 ns limit | two transients | 659 (ss) to 742 s (tt) | 598 (ss) to 700 s (ff_hot) | 10 minutes, not met at four corners |
-| ota bench, each corner | gear | transient, then 22 AC runs of the probed copy | 61 to 74 s | 66 to 81 s | 3 minutes |
-| startup bench, each corner | trap, KLU, 1 ns limit | 1 us ramp and 32 cycles | 175 (ss) to 211 s (ff_hot) with gear and a 10 us ramp | 89 (ss) to 133 s (ff) | 3 minutes |
-| hold bench, each corner | trap, KLU, trtol 20, 20 ns limit | 149 cycles (23.8 us) | 279 (ss) to 339 s (ff) | 288 (ss_cold) to 351 s (ff) | 5 minutes, not met at tt, ff and ff_hot |
-| threshold bench, each corner | gear | 64 comparator cycles | 44 to 52 s | 52 to 60 s | 2 minutes |
-| mc bench, each seed | trap and KLU in the integrator deck, gear in the threshold deck, 1 ns limit | integrator 24 cycles and threshold 48 cycles | about 125 and 37 s, both with gear | 105 to 125 s (integrator 68 to 83 s, threshold 37 to 47 s) | 2 minutes, not met at 4 of 20 seeds |
+| measure bench at tt | trap, KLU | 34.4 us, to the end of the frame | 4,238 s (123 s a us), 219,656 points | 4,807 s (140 s a us), 219,656 points | 45 minutes, not met |
+| channel bench, each corner | trap, KLU, 200 ps breakpoints in two windows a cycle | 4.94 us | 675 (ss) to 799 s (ff), 33,390 to 38,203 points | 861 (ss_cold) to 950 s (ff) | 12 minutes, not met at any corner |
+| delay bench, each corner (search and 32 codes) | gear, 0.25 ns limit | two transients | 598 (ss) to 700 s (ff_hot) | 680 (ss) to 737 s (tt) | 10 minutes, not met at any corner |
+| ota bench, each corner | gear | transient, then 22 AC runs of the probed copy | 66 to 81 s | 76 (ss) to 84 s (tt) | 3 minutes |
+| startup bench, each corner | trap, KLU, 1 ns limit | 1 us ramp and 32 cycles | 89 (ss) to 133 s (ff) | 102 (ss) to 137 s (ff) | 3 minutes |
+| hold bench, each corner | trap, KLU, trtol 20, 20 ns limit | 149 cycles (23.8 us) | 288 (ss_cold) to 351 s (ff) | 276 (ss) to 348 s (ff) | 5 minutes, not met at tt, ff and ff_hot |
+| threshold bench, each corner | gear | 64 comparator cycles | 52 to 60 s | 47 (ss) to 58 s (tt) | 2 minutes |
+| model bench, each corner | the ota bench's transient and 4 AC runs, .noise without KLU, the threshold deck at 32 cycles, an integrator deck of 32 cycles with trap and KLU | three segments: 4 transfers each in calibration and at 0 V, 16 at 10 mV | not built | 153 (ss) to 203 s (ff) | 5 minutes |
+| wave bench, each corner | gear, 0.1 ns limit | 360 ns of the aggressor network with the front end tracking | not built | 1.7 to 1.8 s | 3 minutes |
+| mc bench, each seed | trap and KLU in the integrator deck, gear in the threshold deck, 1 ns limit | integrator 24 cycles and threshold 48 cycles | 105 to 125 s (integrator 68 to 83 s, threshold 37 to 47 s) | 110 to 133 s (integrator 73 to 93 s, threshold 36 to 45 s) | 2 minutes, not met at 11 of 20 seeds |
 
-The same three benches read less in the CI run of 3f3c9f3, with the settings above: the measure 3,720 s, the channel
-528 to 597 s and the delay 482 to 573 s a corner, all three within budget except the measure. The measure run had
-219,656 time points in both, so there the difference lies in the CPU time per iteration, whose cause was not isolated.
+The model bench's integrator deck comes from the same deck builder as the mc bench's, whose trapezoidal integration
+read within 0.013% of gear on the step ratio, 0.04 mV on the start value and 0.0043 mV on the raw offset. Against a
+10 ps step limit the aggressor deck's 0.1 ns limit read the probed and the sampled tap within 0.014 mV at the 32
+instants. The hold deck's trtol=20 reads the drift 0.96 mV off gear at ff and the near-threshold step within 0.05 mV,
+and the startup deck read the common mode within 0.006 mV of gear. trtol=40 in the hold deck stopped at a crossing, and
+trapezoidal integration in the mc bench's threshold deck at one seed, so both stay as above. The channel deck's
+breakpoints read the settled output within 0.012 mV of gear, and the first step, read inside the comparator's
+kickback, 0.24 mV above it. Looser settings on the whole channel stopped with 'timestep too small' (reltol 1e-3,
+trtol=20 and chgtol=1e-13 on the measure deck).
 
-Against gear at reltol 1e-4 on the extracted core, the startup deck read the common mode within 0.006 mV and the start
-value within 0.002 mV, and the mc integrator deck the step ratio within 0.013%, the start value within 0.04 mV and the
-raw offset within 0.0043 mV. The hold deck's trtol=20 reads the drift 0.96 mV off gear at ff and the near-threshold
-step within 0.05 mV. trtol=40 stopped at a crossing, and trapezoidal integration in the mc bench's threshold deck at
-one seed, so both went back. The channel deck's breakpoints read the settled output within 0.012 mV of gear, and the
-first step, read inside the comparator's kickback, 0.24 mV above it. Looser settings on the whole channel stopped with
-'timestep too small' (reltol 1e-3, trtol=20 and chgtol=1e-13 on the measure deck). The whole `.ci/run` of 3213bf2 took
-4,837 s (81 minutes) of wall time on eight cores, against the 30-minute aim, most of it the measure run, which no other
-bench shares.
+The `make test` of the `.ci/run` of 6c7456d took 5,188 s (86 minutes) of wall time on eight cores and 20,342 s of CPU time
+(user and system, every process of `make test`), against the 30-minute aim. Most of the wall time is the measure run,
+which no other bench shares. On a machine with two cores the same CPU time would need about 2.8 hours, so CI
+there would not finish within its 120 minutes. The run of 3213bf2 took 4,837 s (81 minutes).
 
 ## Repository
 
@@ -201,12 +267,12 @@ bench shares.
 |---|---|
 | spice/ | one block a file, and nowtap_analog, the analog top level |
 | rtl/ | nowtap_ctrl.sv, the controller |
-| benches/ | ngspice decks and command benches, the d_cosim wrapper, the crossing corners |
-| model/ | the conversion equations of integrate-to-threshold and the code reader |
+| benches/ | ngspice decks and command benches, their shared ngspice helpers (spicetools.py), the d_cosim wrapper, the crossing corners, the trim codes and the sampling instants of each corner |
+| model/ | the model of integrate-to-threshold, one module a concern, and the code reader |
 | signoff/ | the two configurations, their locked rows and the pending list |
 | tests/ | pytest tests of the bench measurements and the model, and the planted faults (tests/faults/) |
 | layout/ | integrator.py, the KLayout script that draws the integrator core |
-| tools/ | the generator of the delay line netlist, and flatten_cell.py, which writes a flat stand-in for a cell's extraction into build/ |
-| doc/ | design review table, design failures and the layout picture |
+| tools/ | the generators of the delay line netlist and of benches/instants.csv, flatten_cell.py, which writes a flat stand-in for a cell's extraction into build/, and plot_wave.py, which draws the reconstruction |
+| doc/ | design review table, design failures, the layout picture and the reconstructions at tt and ss |
 
-The Python packages (numpy, scipy, pytest) come from PyPI and are listed in requirements.txt.
+The Python packages (numpy, scipy, matplotlib, pytest) come from PyPI and are listed in requirements.txt.
