@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 import tempfile
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import channel  # noqa: E402
 import instants as instant_table  # noqa: E402
+from model.conversion import reading_volts  # noqa: E402
 from spicetools import MeasureError, read_columns, run_ngspice  # noqa: E402
 
 DECK = ROOT / "benches/aggressor.sp"
@@ -89,11 +91,9 @@ def sampled_tap(waves):
 
 # CHANNEL FROM THE NETLIST
 
-def channel_ratios(netlist_text):
-    """(Cs/Cf, pedestal in input volts) of the model's channel from the integrator's capacitors, with their
-    parasitics, and its pedestal divider."""
-    model = channel.netlist_channel(netlist_text)
-    return model.cs_over_cf, model.pedestal_volts
+def netlist_channel(netlist_text):
+    """The model's channel from the integrator's capacitors, with their parasitics, and its pedestal divider."""
+    return channel.netlist_channel(netlist_text)
 
 
 def start_shares(count, seed=SEED):
@@ -102,15 +102,12 @@ def start_shares(count, seed=SEED):
     return float(shares[0]), shares[1:]
 
 
-def convert(cs_over_cf, pedestal_volts, sampled, calibration_share, raw_shares):
-    """(Ncal, Nraw of each point, reading in volts of each point or None where it overflowed), from the model."""
-    from model.conversion import CODE_MAX, Channel, reading_volts
-
+def convert(model, sampled, calibration_share, raw_shares):
+    """(Ncal, Nraw of each point, reading in volts of each point or None where it overflowed), each conversion
+    starting at its share of its own step."""
     def count(vin, share):
-        step = max(cs_over_cf * (vin + pedestal_volts), 0.0)
-        part = Channel(cs_over_cf=cs_over_cf, pedestal_volts=pedestal_volts, start_volts=share * step)
-        code, overflow = part.count(vin)
-        return code, overflow or code >= CODE_MAX
+        start = share * max(model.step_volts(vin), 0.0)
+        return replace(model, start_volts=model.start_volts + start).count(vin)
 
     ncal, overflow = count(0.0, calibration_share)
     if overflow:
@@ -159,7 +156,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
         instants = instant_table.read_corner(instant_table.TABLE, corner)
-        cs_over_cf, pedestal_volts = channel_ratios(Path(netlist).read_text())
+        model = netlist_channel(Path(netlist).read_text())
         time, waves, figures = simulate(folder, header, netlist)
         tap = waves["tap"] - waves["tapref"]
         change = period_change(time, tap, PROBED_EDGE)
@@ -168,7 +165,7 @@ def main():
         times = probe_instants(PROBED_EDGE, instants)
         probed, sampled = values_at(time, tap, times), values_at(time, sampled_tap(waves), times)
         calibration_share, raw_shares = start_shares(len(times))
-        ncal, nraw, readings = convert(cs_over_cf, pedestal_volts, sampled, calibration_share, raw_shares)
+        ncal, nraw, readings = convert(model, sampled, calibration_share, raw_shares)
         rms, missing = reconstruction_rms(readings, probed)
         window = (time >= PROBED_EDGE) & (time <= PROBED_EDGE + PERIOD)
         write_points(folder / "wave.csv", instants, probed, sampled, ncal, nraw, readings)
@@ -177,8 +174,8 @@ def main():
         print(f"wave: {error}", file=sys.stderr)
         return 1
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cs_over_cf = {cs_over_cf:.5f}")
-    print(f"pedestal_mv = {pedestal_volts * 1e3:.4f}")
+    print(f"cs_over_cf = {model.cs_over_cf:.5f}")
+    print(f"pedestal_mv = {model.pedestal_volts * 1e3:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"ground_bounce_mv = {waves['vss_core'][window].max() * 1e3:.3f}")

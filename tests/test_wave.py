@@ -8,6 +8,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.conversion import Channel  # noqa: E402
+
 # Loaded under another name, because the standard library has a module called wave.
 SPEC = importlib.util.spec_from_file_location("wave_bench", ROOT / "benches/wave.py")
 wave = importlib.util.module_from_spec(SPEC)
@@ -32,28 +35,29 @@ def integrator(sampling=5, feedback=16):
 # CONVERSION
 
 def test_capacitors_give_the_nominal_ratio_and_pedestal():
-    ratio, pedestal = wave.channel_ratios(integrator())
+    model = wave.netlist_channel(integrator())
+    ratio, pedestal = model.cs_over_cf, model.pedestal_volts
     assert ratio == pytest.approx(5 / 16)
     assert pedestal == pytest.approx(0.010)
-    assert wave.channel_ratios(integrator(feedback=8))[0] == pytest.approx(5 / 8)
+    assert wave.netlist_channel(integrator(feedback=8)).cs_over_cf == pytest.approx(5 / 8)
 
 
 def test_nominal_codes_read_back_the_tap():
-    ncal, nraw, readings = wave.convert(5 / 16, 0.010, [0.010, -0.005, 0.0], 0.0, [0.0, 0.0, 0.0])
+    ncal, nraw, readings = wave.convert(Channel(cs_over_cf=5 / 16), [0.010, -0.005, 0.0], 0.0, [0.0, 0.0, 0.0])
     assert ncal == 128
     assert nraw == [64, 256, 128]
     assert readings == pytest.approx([0.010, -0.005, 0.0], abs=1e-9)
 
 
 def test_a_doubled_ratio_halves_the_code():
-    _, nraw, readings = wave.convert(10 / 16, 0.010, [0.010], 0.0, [0.0])
+    _, nraw, readings = wave.convert(Channel(cs_over_cf=10 / 16), [0.010], 0.0, [0.0])
     assert nraw == [32]
     # the reading's scale is fixed, so the doubled step reads the tap twice
     assert readings[0] == pytest.approx(0.020, abs=1e-9)
 
 
 def test_start_values_move_a_count_by_at_most_one():
-    counts = {tuple(wave.convert(5 / 16, 0.010, [0.030], share, [share])[1]) for share in np.linspace(0, 0.999, 7)}
+    counts = {tuple(wave.convert(Channel(cs_over_cf=5 / 16), [0.030], share, [share])[1]) for share in np.linspace(0, 0.999, 7)}
     assert counts <= {(31,), (32,)}
     calibration, raws = wave.start_shares(32)
     assert 0 <= calibration < 1 and len(raws) == 32 and np.all((raws >= 0) & (raws < 1))
@@ -61,7 +65,7 @@ def test_start_values_move_a_count_by_at_most_one():
 
 
 def test_a_tap_below_the_range_overflows_and_gives_no_reading():
-    _, nraw, readings = wave.convert(5 / 16, 0.010, [-0.012, 0.005], 0.3, [0.3, 0.3])
+    _, nraw, readings = wave.convert(Channel(cs_over_cf=5 / 16), [-0.012, 0.005], 0.3, [0.3, 0.3])
     assert nraw[0] >= 1023 and readings[0] is None
     assert readings[1] == pytest.approx(0.005, abs=0.2e-3)
 
