@@ -491,3 +491,13 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Cause: the test netlist held the + side only, and the model balances the charge of both summing nodes, so it found
   no capacitor between sumn and the - bottom plate and stopped, as it must.
 - Fix: the test netlist holds both sides, with the pedestal taps an eighth of refp - refn apart.
+
+## Channel bench over its CPU budget at every corner
+
+- Seen in: the clean-clone CI run of 6c7456d, 861 (ss_cold) to 950 s (ff) a corner against 12 minutes, where the run
+  of 3213bf2 read 675 to 799 s.
+- Cause: the time points were the same in both runs (33,390 to 38,203 a corner), so the cost of each point rose by
+  about a fifth. In this run the core's configuration ran beside the channel's, which put up to ten runs on eight
+  cores while the channel bench ran.
+- Fix: open, listed in signoff/pending. The channel deck's cost per point has to fall, because the two configurations
+  keep running side by side to hold CI's wall time.
