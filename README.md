@@ -118,9 +118,10 @@ whose outputs feed nothing but the comparison.
 The noise figures are estimates, because ngspice has no periodic noise analysis. Each sample carries kT/C of the
 sampling and pedestal capacitors at the corner's temperature and the OTA's output noise from .noise in the transfer
 state, integrated over the loop's bandwidth and referred to the input, and each decision carries kT/C of the
-comparator's coupling capacitors. The StrongARM's own input-pair noise is not estimated. A check deck found that the
-kit's rppd gives the thermal noise of its resistance in .noise (12.74 nV/sqrt(Hz) for 9.79 kohm at 27 C), and a
-pytest test keeps it so.
+comparator's coupling capacitors. The StrongARM's own input-pair noise is not estimated. A check deck
+(tests/test_rppd_noise.py, run in every CI) found that the kit's rppd gives the thermal noise of its resistance in
+.noise (12.74 nV/sqrt(Hz) for 9.79 kohm at 27 C). The table comes from the model bench in the CI run of 6c7456d, with
+the model's parameters and the reference taken from the extracted integrator core.
 
 | Corner | Noise per sample, input-referred (mV rms) | Noise per decision (mV rms) | Noise of a 10 mV reading (mV rms) | Model after 16 transfers (mV) | Transistors (mV) |
 |---|---|---|---|---|---|
@@ -145,17 +146,23 @@ its track phase. The switched charge follows equation 1 of "Substrate noise coup
 (Section 2) with an activity of 0.15, and the package resonance lies at 56 MHz by its equation 2 (Section 4), beside
 the 55 MHz of the paper's test chip. The substrate's resistivity (18 ohm cm) is the paper's, and the core and package
 values are chosen and give their reasons in the deck. The waveform is what the network gives. It swings the tap from
--7.3 to +9.0 mV at tt and -8.1 to +10.0 mV at ff, so no point of this bench overflows.
+-7.3 to +9.0 mV at tt and -8.1 to +10.0 mV at ff in the CI run of 6c7456d, so no point of this bench overflows.
 
 The wave bench (benches/wave.py) takes each code's sampling instant at the corner from benches/instants.csv, which the
 delay bench writes and checks in every run, reads the tap across Cs at that instant, converts each point through the
-model with a fixed-seed start value, and reads it back. The reconstruction error is 0.13 to 0.25 mV rms, most of it
+model with a fixed-seed start value, and reads it back. The tap is sampled through the front end's schematic, and the
+model's capacitors come from the extracted core. In the CI run of 6c7456d the reconstruction error was 0.13 to 0.25
+mV rms, most of it
 the tap's change across the sampling network (0.13 to 0.24 mV rms between the probed and the sampled tap). The
 charge injection when phi1e opens is not modelled.
 
 ![Reconstruction of the aggressor waveform at ss](doc/wave_ss.png)
 
-The trim search chose the codes of benches/trim_codes.csv again after the delay line's change:
+doc/wave_ss.png and doc/wave_tt.png are drawn by tools/plot_wave.py from `make wave` runs of b4a2c0c and later, which
+read the same figures as the CI run.
+
+The trim search chose the codes of benches/trim_codes.csv again in the CI runs of 3213bf2 and 6c7456d (delay bench,
+schematic line and phasegen):
 
 | Corner | trim | base | step_min (ns) | step_max (ns) | code 0 (ns) | code 31 (ns) |
 |---|---|---|---|---|---|---|
