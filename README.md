@@ -158,8 +158,8 @@ charge injection when phi1e opens is not modelled.
 
 ![Reconstruction of the aggressor waveform at ss](doc/wave_ss.png)
 
-doc/wave_ss.png and doc/wave_tt.png are drawn by tools/plot_wave.py from `make wave` runs of b4a2c0c and later, which
-read the same figures as the CI run.
+doc/wave_ss.png and doc/wave_tt.png were drawn by tools/plot_wave.py from `make wave` runs of the tree of 6c7456d, and
+`make wave` on later commits redrew both unchanged.
 
 The trim search chose the codes of benches/trim_codes.csv again in the CI runs of 3213bf2 and 6c7456d (delay bench,
 schematic line and phasegen):
