@@ -255,7 +255,7 @@ single blocks. Rows T1 and t1 to t5 come from a review of the channel with its i
        s2 and drop phi2 in the middle of a transfer. The co-simulation's single 200 ps delay cannot show it.
      - minor
      - Every controller output that drives the channel comes from a flop.
-     - not repaired yet; the controller's bench and flow are listed in signoff/pending
+     - not repaired yet (controller_flops in signoff/pending), and the controller's bench and flow are listed there too
    * - t3
      - A bounce rings both ways, and a tap below about -10 mV never reaches the threshold, so an aggressor shaped to
        stay inside -5 to +100 mV would hide the overflows of a real tap.
