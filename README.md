@@ -268,6 +268,10 @@ The `make test` of the `.ci/run` of 6c7456d took 5,188 s (86 minutes) of wall ti
 which no other bench shares. On a machine with two cores the same CPU time would need about 2.8 hours, so CI
 there would not finish within its 120 minutes. The run of 3213bf2 took 4,837 s (81 minutes).
 
+A later clean-clone `.ci/run` of cba0b42, beside the project with an empty HOME, repeated every row figure and the
+verdicts of the run of 6c7456d. Its `make test` took 4,874 s (81 minutes) of wall time and 19,505 s of CPU time, and
+the measure run 4,516 s.
+
 ## Repository
 
 | Folder | Contents |
