@@ -18,7 +18,7 @@ FIRST_S0 = 280e-9               # a multiple of the 40 ns clock period
 # trailing edge has left the line. The channel-like window of the cost check keeps the 160 ns cycle.
 CYCLE = {False: 120e-9, True: 160e-9}
 CODE_CHANGE = {False: 90e-9, True: 110e-9}
-TRACK_END = 40e-9               # track falls at the s1 edge
+TRACK_END = 60e-9               # track falls on the falling edge in s1
 CONTROLLER_DELAY = 0.2e-9       # clock to output of the controller's flip-flops
 TARGET_STEP = 1.0e-9
 SEARCH_TRIMS = (4, 12)
@@ -84,7 +84,7 @@ def deck(title, slots, step_limit, options="", phases=False):
             if strobe:
                 windows["sample_en"] += [(edge - 40e-9 + late, VDD), (edge + late, 0)]
             windows["track"] += [(edge - 20e-9 + late, VDD), (edge + TRACK_END + late, 0)]
-            windows["xfer"] += [(edge + late, VDD), (edge + 100e-9 + late, 0)]
+            windows["xfer"] += [(edge + late, VDD), (edge + 120e-9 + late, 0)]
             windows["evaluate"] += [(edge + 100e-9 + late, VDD), (edge + 140e-9 + late, 0)]
         elif strobe:
             # Only the two clock edges around the strobe are kept, and the other window edges coincide

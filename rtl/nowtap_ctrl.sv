@@ -35,8 +35,6 @@ module nowtap_ctrl #(
   state_t                state;
   logic [1:0]            slot;          // s0..s3 of the integrator cycle
   logic                  running;       // phases run once out of reset
-  logic                  late_s2;       // s2 + 20 ns to s3 + 20 ns
-  logic                  late_s3;       // s3 + 20 ns to s0 + 20 ns
   logic [5:0]            warm_count;
   logic [1:0]            reset_count;
   logic [CODE_BITS-1:0]  count;
@@ -51,29 +49,32 @@ module nowtap_ctrl #(
   wire request = start || start_raw;
 
   // CYCLE WINDOWS
-  assign sample_en = running && slot == 2'd3;
-  assign track     = running && (late_s3 || slot == 2'd0);
-  assign xfer      = running && slot != 2'd3 && !late_s2;
-  assign evaluate  = running && late_s2;
+  // Every window that reaches phasegen comes straight from a flip-flop, so a routed decode can never glitch a phase.
+  // phasegen ends phi2 when evaluate rises, so xfer stays high to the s3 edge, and track closes on the falling edge
+  // in s1, after the latest strobe.
+  wire [1:0] next_slot = running ? slot + 2'd1 : slot;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      slot    <= 2'd0;
-      running <= 1'b0;
+      slot      <= 2'd0;
+      running   <= 1'b0;
+      sample_en <= 1'b0;
+      xfer      <= 1'b0;
     end else begin
-      running <= 1'b1;
-      if (running) slot <= slot + 2'd1;
+      running   <= 1'b1;
+      slot      <= next_slot;
+      sample_en <= next_slot == 2'd3;
+      xfer      <= next_slot != 2'd3;
     end
   end
 
-  // The track and evaluate windows open on the falling edge inside s3 and s2.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      late_s2 <= 1'b0;
-      late_s3 <= 1'b0;
+      evaluate <= 1'b0;
+      track    <= 1'b0;
     end else begin
-      late_s2 <= running && slot == 2'd2;
-      late_s3 <= running && slot == 2'd3;
+      evaluate <= running && slot == 2'd2;
+      track    <= running && (slot == 2'd3 || slot == 2'd0);
     end
   end
 

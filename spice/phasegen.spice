@@ -40,10 +40,11 @@ cphi1 phi1 vssa 20f ; estimated wire load
 cphi1_b phi1_b vssa 20f ; estimated wire load
 
 * PHI2
-* phi2 waits for phi1 and its delayed copy to be low, which gives the 1 ns non-overlap.
+* phi2 waits for phi1 and its delayed copy to be low, which gives the 1 ns non-overlap. It ends when evaluate rises
+* at s2 + 20 ns, so that every window from the controller keeps to one clock edge.
 xdlphi1a phi1_d1 phi1 vdda vssa sg13g2_dlygate4sd1_1
 xdlphi1b phi1_late phi1_d1 vdda vssa sg13g2_dlygate4sd1_1
-xnphi2 phi2_x phi1 phi1_late xfer_b vdda vssa sg13g2_nor3_2
+xnphi2 phi2_x phi1 phi1_late xfer_b evaluate vdda vssa sg13g2_nor4_2
 xiphi2_a phi2_c phi2_x vdda vssa sg13g2_inv_2
 xtnphi2 phi2_t vdda phi2_x vssa sg13_lv_nmos w=1u l=0.13u
 xtpphi2 phi2_t vssa phi2_x vdda sg13_lv_pmos w=1.5u l=0.13u
