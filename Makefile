@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/layout/integrator.gds
 SCHEMATIC := spice/integrator.spice spice/frontend.spice spice/ota.spice
 
-.PHONY: all rtl layout png typ corners crossings test unit signoff mc read wave
+.PHONY: all rtl layout png typ corners crossings test unit signoff mc read wave logic datasheet
 
 all: rtl
 
@@ -74,3 +74,15 @@ CORNER ?= tt
 wave: layout
 	signoff sim $(CONFIG) wave --corner $(CORNER)
 	python3 tools/plot_wave.py build/signoff/nowtap.sim.wave/spec/wave/$(CORNER) $(CORNER) doc/wave_$(CORNER).png
+
+# The controller's self-checking testbench and reset test in Icarus
+logic:
+	signoff sim $(CONFIG) logic
+
+# Tables and curves of doc/datasheet.md and the README from a whole run's folders, for example
+# make datasheet SIGNOFF_BUILD=../ci-check/build/signoff RUN="clean-clone CI run of abc1234"
+SIGNOFF_BUILD ?= build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet: name the run, for example RUN=\"clean-clone CI run of abc1234\""; exit 2; }
+	python3 tools/datasheet.py $(SIGNOFF_BUILD) "$(RUN)"
+	python3 tools/plot_datasheet.py $(SIGNOFF_BUILD) "$(RUN)"

@@ -22,7 +22,8 @@ SEQUENCE_CHECKS = ("request_in_warmup_ignored", "start_raw_without_calibration",
                    "overflow_minus_20mv", "overflow_comp_q_low", "comp_q_high", "request_while_busy_frame",
                    "request_while_busy_dropped", "start_raw_stored_ncal_frame", "start_raw_stored_ncal_no_calibration",
                    "reset_mid_conversion_outputs", "reset_clears_calibration", "counts_after_reset",
-                   "int_reset_release_on_s3", "int_reset_two_cycles")
+                   "int_reset_release_on_s3", "int_reset_two_cycles",
+                   "track_opens_with_xfer_closed")
 
 
 def expected_checks(inputs_mv=INPUTS_MV):

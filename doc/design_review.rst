@@ -8,6 +8,9 @@ keeps each finding with its fix and the test or run that covers it. Rows D0 to D
 binary-stage delay line that replaced the tapped line after the first CI run, and D5 from the coarse pre-delay that
 followed. Rows S1 to S7 and m6 to m10 come from a review of the first cut of the whole channel, checked by short runs of
 single blocks. Rows T1 and t1 to t5 come from a review of the channel with its integrator core drawn and extracted.
+Rows W1 and W2 come from a review of the controller's flip-flop windows and phasegen's new phi2 gate (t2), which
+traced the windows in Icarus and drove phasegen from them in four ngspice runs at tt, with the front end, the
+comparator and the bias block as its load.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +46,7 @@ single blocks. Rows T1 and t1 to t5 come from a review of the channel with its i
      - Only comp_q ended a conversion, so an input below range or a dead comparator left busy high for good.
      - serious
      - A conversion ends at 1023 with overflow set, and done always comes.
-     - rtl/nowtap_ctrl.sv; the controller's self-checking bench is not built yet (signoff/pending)
+     - logic bench (overflow_minus_20mv, overflow_comp_q_low and comp_q_high, each with done)
    * - R5
      - Calibrating before every +100 mV channel run gave about 250 CPU-minutes per CI run.
      - serious
@@ -89,8 +92,8 @@ single blocks. Rows T1 and t1 to t5 come from a review of the channel with its i
      - serious
      - After reset the controller runs the phases with int_reset and busy high for 32 integrator cycles and accepts no
        start until busy falls.
-     - measure bench, started at the first clock that the controller accepts (no figure yet, listed in
-       signoff/pending)
+     - measure bench, started at the first clock that the controller accepts; logic bench
+       (request_in_warmup_ignored)
    * - C2
      - int_reset had no timing. Released on an s0 edge through the controller's clock tree and drivers, it could end
        after phi2 had opened at tap code 0, so the first packet was lost but counted.
@@ -225,8 +228,8 @@ single blocks. Rows T1 and t1 to t5 come from a review of the channel with its i
      - start_raw before any start shifted out Ncal = 0, which no reading can use.
      - minor
      - With no calibration stored the controller sends Ncal = 1023, the code that the code reader refuses.
-     - rtl/nowtap_ctrl.sv; tests/test_read.py (make read refuses Ncal = 0 and 1023); the controller's self-checking
-       bench is not built yet (signoff/pending)
+     - logic bench (start_raw_without_calibration, reset_clears_calibration); tests/test_read.py (make read refuses
+       Ncal = 0 and 1023)
    * - m10
      - The measure deck's 41 us ended before the frame if Ncal + Nraw exceeded about 206.
      - minor
@@ -243,19 +246,23 @@ single blocks. Rows T1 and t1 to t5 come from a review of the channel with its i
        states the trim table and that the trim must follow temperature. An on-chip trim loop that refers the
        instants to rising clock edges is the first addition after the specification stands.
      - delay bench at every corner (trim_code, base_code, delay_table, and delay_instants, which holds the 32 instants
-       of each corner in benches/instants.csv); the datasheet is not written yet (signoff/pending)
+       of each corner in benches/instants.csv); the datasheet's section on the sampling instant gives the trim table
+       and the figures of a part trimmed at the other end of the range
    * - t1
      - The strobe leaves on the falling clock edge, so every instant moves 0.4 ns for each percent of duty-cycle
        error. The benches run a 50.0% clock.
      - minor
      - The datasheet states the sensitivity. The trim loop will refer the instants to rising edges.
-     - the datasheet is not written yet (signoff/pending)
+     - the datasheet's section on the sampling instant
    * - t2
      - xfer is a combinational decode of the slot counter, so a routed controller can pass through 11 between s1 and
        s2 and drop phi2 in the middle of a transfer. The co-simulation's single 200 ps delay cannot show it.
      - minor
-     - Every controller output that drives the channel comes from a flop.
-     - not repaired yet (controller_flops in signoff/pending), and the controller's bench and flow are listed there too
+     - Every controller output that drives the channel comes from a flop: sample_en and xfer from rising-edge
+       flip-flops, evaluate and track from falling-edge ones. phasegen ends phi2 when evaluate rises, so xfer can keep
+       to one clock edge, and track closes at s1 + 20 ns, after the latest strobe.
+     - the logic bench's windows check (the four windows at the eight half clocks of a cycle) and the channel, measure
+       and delay benches, which run the changed controller and phasegen
    * - t3
      - A bounce rings both ways, and a tap below about -10 mV never reaches the threshold, so an aggressor shaped to
        stay inside -5 to +100 mV would hide the overflows of a real tap.
@@ -263,13 +270,14 @@ single blocks. Rows T1 and t1 to t5 come from a review of the channel with its i
      - The aggressor testbench takes its package and substrate values from the reference paper "Substrate noise
        coupling: a pain for mixed-signal systems" and is not shaped. A polarity-swap mode comes after the
        specification stands.
-     - wave bench at every corner (overflow_points)
+     - wave bench at every corner (overflow_points); the datasheet's section on the input range
    * - t4
      - Above about 60 mV one code is several mV wide (9.45 mV at +100 mV), so one conversion per point cannot
        reconstruct a large waveform within 2 mV rms.
      - minor
      - Averaging conversions with independent start values is a later mode.
-     - wave bench at every corner (recon_rms_mv, the stretch row reconstruction)
+     - wave bench at every corner (recon_rms_mv, the stretch row reconstruction); the datasheet's section on the
+       input range
    * - t5
      - The remaining benches add about 15,000 CPU s, which seven cores absorb beside the single-threaded measure run,
        with no room for a second whole-channel deck.
@@ -278,3 +286,17 @@ single blocks. Rows T1 and t1 to t5 come from a review of the channel with its i
        planted sampling fault reruns the model bench instead of 20 mc seeds, and the core's configuration runs beside
        the channel's.
      - CI's wall and CPU times, printed by .ci/run and recorded in the README
+   * - W1
+     - On the first rising edge after reset release xfer rose while track, a falling-edge flip-flop, was still low, so
+       phasegen raised phi2 and then phi1e and phi1 on top of it 20 ns later. phi1e and phi2 overlapped by 244 ps
+       above 0.6 V at tt, once after every release. int_reset held every node that the overlap joined, so no charge
+       was left behind.
+     - minor
+     - xfer is gated by running, so it first rises at the s1 edge of the first cycle, after track has opened.
+     - logic bench (track_opens_with_xfer_closed, over every track opening from reset on)
+   * - W2
+     - The architecture's cycle table still gives the old closing edges of track (s1 rising edge) and phi2 (xfer
+       closing).
+     - minor
+     - The datasheet's section on the sampling instant gives the windows as the controller and phasegen now make them.
+     - the datasheet; the logic bench's windows check holds the controller to that table

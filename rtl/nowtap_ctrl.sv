@@ -51,7 +51,8 @@ module nowtap_ctrl #(
   // CYCLE WINDOWS
   // Every window that reaches phasegen comes straight from a flip-flop, so a routed decode can never glitch a phase.
   // phasegen ends phi2 when evaluate rises, so xfer stays high to the s3 edge, and track closes on the falling edge
-  // in s1, after the latest strobe.
+  // in s1, after the latest strobe. xfer waits for the s1 edge of the first cycle after reset, because track opens
+  // only on the falling edge and phasegen would otherwise raise phi2 ahead of phi1.
   wire [1:0] next_slot = running ? slot + 2'd1 : slot;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -64,7 +65,7 @@ module nowtap_ctrl #(
       running   <= 1'b1;
       slot      <= next_slot;
       sample_en <= next_slot == 2'd3;
-      xfer      <= next_slot != 2'd3;
+      xfer      <= running && next_slot != 2'd3;
     end
   end
 

@@ -239,6 +239,14 @@ module controller_tb;
     if (!(sample_en && !xfer && clk)) release_wrong = release_wrong + 1;
   end
 
+  // phasegen opens phi2 as soon as xfer is high and phi1 is low, so track must never open while xfer is high.
+  int track_over_xfer = 0;
+  int track_opens = 0;
+  always @(posedge track) begin
+    track_opens = track_opens + 1;
+    if (xfer !== 1'b0) track_over_xfer = track_over_xfer + 1;
+  end
+
   // SEQUENCES
   initial begin
     bit finished;
@@ -371,6 +379,8 @@ module controller_tb;
 
     check("int_reset_release_on_s3", releases > 0 && release_wrong == 0,
           $sformatf("%0d of %0d releases off the s3 edge", release_wrong, releases));
+    check("track_opens_with_xfer_closed", track_opens > 0 && track_over_xfer == 0,
+          $sformatf("xfer high at %0d of %0d track openings", track_over_xfer, track_opens));
     check("int_reset_two_cycles", releases > 0 && shortest_reset >= 319.0,
           $sformatf("int_reset held %0g ns at the shortest", shortest_reset));
 

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's curves from the run folders of one `signoff run`: the model's reading against the input,
+the sampling instant against the tap code, and the OTA's loop gain and phase."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+import instants  # noqa: E402
+import ota  # noqa: E402
+from model.conversion import Channel, CodeError, worst_reading_error  # noqa: E402
+
+CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot")
+READING_CORNERS = ("tt", "ss", "ff")
+INPUTS_MV = np.concatenate([np.arange(-8.0, 20.0, 0.25), np.arange(20.0, 100.5, 1.0)])
+COLOURS = {"tt": "0.2", "ss": "tab:blue", "ss_cold": "tab:cyan", "ff": "tab:red", "ff_hot": "tab:orange"}
+
+
+def printed_figures(path):
+    if not path.is_file():
+        sys.exit(f"plot_datasheet: no {path}")
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", path.read_text(), re.M)}
+
+
+def save(figure, path, note):
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": f"Written by tools/plot_datasheet.py {note}"})
+    plt.close(figure)
+
+
+# READING AGAINST INPUT
+
+def model_channels(figures):
+    """The raw and calibration channels that the model bench built at its corner, from the figures it printed."""
+    common = dict(cs_over_cf=figures["cs_over_cf"], pedestal_volts=figures["pedestal_mv"] * 1e-3,
+                  threshold_volts=0.4 + figures["threshold_error_mv"] * 1e-3, leak=figures["leak"])
+    raw = Channel(offset_volts=figures["offset_mv"] * 1e-3, start_volts=figures["start_mv"] * 1e-3, **common)
+    calibration = Channel(offset_volts=figures["offset_cal_mv"] * 1e-3, start_volts=figures["start_cal_mv"] * 1e-3,
+                          **common)
+    return raw, calibration
+
+
+def reading_errors(raw, calibration):
+    errors = []
+    for millivolts in INPUTS_MV:
+        try:
+            error, nraw, ncal = worst_reading_error(raw, calibration, millivolts * 1e-3)
+        except CodeError:
+            errors.append(np.nan)
+            continue
+        errors.append(error * 1e3)
+    return np.array(errors)
+
+
+def draw_reading(spec, run, out):
+    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    for corner in READING_CORNERS:
+        raw, calibration = model_channels(printed_figures(spec / "model" / corner / "command.log"))
+        axes.plot(INPUTS_MV, reading_errors(raw, calibration), color=COLOURS[corner], linewidth=1, label=corner)
+    axes.axhline(1.0, color="0.6", linewidth=0.8, linestyle="--")
+    axes.axvspan(-5, 100, color="0.93", zorder=0)
+    axes.set_xlabel("tap against tapref (mV)")
+    axes.set_ylabel("|reading - input|, worst over start values (mV)")
+    axes.set_yscale("log")
+    axes.set_title("Calibrated reading error of one conversion pair (model, extracted-core parameters)", fontsize=9)
+    axes.text(0.99, 0.02, f"model bench, {run}", transform=axes.transAxes, ha="right", va="bottom", fontsize=7,
+              color="0.4")
+    axes.grid(True, linewidth=0.3, which="both")
+    axes.legend(fontsize=7, loc="upper left")
+    save(figure, out, f"from the model bench of the {run}")
+
+
+# SAMPLING INSTANT AGAINST CODE
+
+def draw_instants(spec, run, out):
+    figure, (axes, steps) = plt.subplots(1, 2, figsize=(7.2, 3.2), dpi=100)
+    codes = np.arange(32)
+    for corner in CORNERS:
+        measured = np.array(instants.read_corner(spec / "delay" / corner / "instants.csv", corner))
+        axes.plot(codes, measured, ".-", color=COLOURS[corner], markersize=3, linewidth=0.8, label=corner)
+        steps.plot(codes[1:], np.diff(measured), ".-", color=COLOURS[corner], markersize=3, linewidth=0.8)
+    axes.set_xlabel("tap code")
+    axes.set_ylabel("phi1e falling after s0 (ns)")
+    axes.legend(fontsize=7)
+    steps.axhline(0.85, color="0.6", linewidth=0.8, linestyle="--")
+    steps.axhline(1.15, color="0.6", linewidth=0.8, linestyle="--")
+    steps.set_xlabel("tap code")
+    steps.set_ylabel("step from the code below (ns)")
+    for item in (axes, steps):
+        item.grid(True, linewidth=0.3)
+    figure.suptitle(f"Sampling instant at each corner's trim and base (delay bench, transistors, {run})", fontsize=9)
+    save(figure, out, f"from the delay bench of the {run}")
+
+
+# OTA LOOP GAIN
+
+def differential_loop(folder):
+    """Loop gain of the differential loop in the transfer state, from the ota bench's two injections."""
+    frequency, voltage = ota.read_run(folder, "dm_xfer_v", ota.LOOPS["dm"][2])
+    _, current = ota.read_run(folder, "dm_xfer_i", ota.LOOPS["dm"][3])
+    return frequency, ota.middlebrook("dm", voltage, current)
+
+
+def draw_loop(spec, run, out):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6.4, 4.2), dpi=100, sharex=True)
+    for corner in CORNERS:
+        frequency, loop = differential_loop(spec / "ota" / corner)
+        magnitude.semilogx(frequency, 20 * np.log10(np.abs(loop)), color=COLOURS[corner], linewidth=1, label=corner)
+        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), color=COLOURS[corner], linewidth=1)
+    magnitude.axhline(0, color="0.6", linewidth=0.8)
+    magnitude.set_ylabel("|T| (dB)")
+    magnitude.legend(fontsize=7, ncol=5)
+    phase.set_ylabel("phase of T (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for item in (magnitude, phase):
+        item.grid(True, linewidth=0.3, which="both")
+    magnitude.set_title(f"OTA differential loop gain, transfer state (ota bench, extracted core, {run})", fontsize=9)
+    save(figure, out, f"from the ota bench of the {run}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("build", help="the run's build/signoff folder, holding nowtap/")
+    parser.add_argument("run", help="the run's name, such as 'clean-clone CI run of abc1234'")
+    arguments = parser.parse_args()
+    spec = Path(arguments.build) / "nowtap/spec"
+    draw_reading(spec, arguments.run, ROOT / "doc/reading.png")
+    draw_instants(spec, arguments.run, ROOT / "doc/instants.png")
+    draw_loop(spec, arguments.run, ROOT / "doc/ota_loop.png")
+
+
+if __name__ == "__main__":
+    main()
