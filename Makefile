@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/layout/integrator.gds
 SCHEMATIC := spice/integrator.spice spice/frontend.spice spice/ota.spice
 
-.PHONY: all rtl layout png typ corners crossings test unit signoff mc read wave
+.PHONY: all rtl layout png typ corners crossings test unit signoff mc read wave flow
 
 all: rtl
 
@@ -74,3 +74,7 @@ CORNER ?= tt
 wave: layout
 	signoff sim $(CONFIG) wave --corner $(CORNER)
 	python3 tools/plot_wave.py build/signoff/nowtap.sim.wave/spec/wave/$(CORNER) $(CORNER) doc/wave_$(CORNER).png
+
+# Controller through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow
