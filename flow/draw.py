@@ -57,7 +57,7 @@ def main():
     title.outline = pya.Annotation.OutlineDiag
     title.main_position = pya.Annotation.PositionCenter
     title.main_yalign = pya.Annotation.AlignBottom
-    title.fmt = "%s, %.0f x %.0f um, routed by the flow bench at %s" % (cell.name, box.width(), box.height(), source)
+    title.fmt = "%s (%.0f x %.0f um), flow bench at %s" % (cell.name, box.width(), box.height(), source)
     view.insert_annotation(title)
 
     # PICTURE
