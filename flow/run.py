@@ -179,8 +179,8 @@ def main():
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         raise FlowError("missing tools: " + " ".join(missing))
-    flow_home = Path(os.environ.get("FLOW_HOME", ""))
-    if not (flow_home / "Makefile").is_file():
+    flow_home = Path(os.environ.get("FLOW_HOME", "")).resolve()
+    if not os.environ.get("FLOW_HOME") or not (flow_home / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the OpenROAD flow scripts")
     platform = flow_home / "platforms" / PLATFORM
 
