@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/layout/integrator.gds
 SCHEMATIC := spice/integrator.spice spice/frontend.spice spice/ota.spice
 
-.PHONY: all rtl layout png typ corners crossings test unit signoff mc read wave logic datasheet
+.PHONY: all rtl layout png typ corners crossings test unit signoff mc read wave logic flow datasheet
 
 all: rtl
 
@@ -86,3 +86,7 @@ datasheet:
 	@test -n "$(RUN)" || { echo "make datasheet: name the run, for example RUN=\"clean-clone CI run of abc1234\""; exit 2; }
 	python3 tools/datasheet.py $(SIGNOFF_BUILD) "$(RUN)"
 	python3 tools/plot_datasheet.py $(SIGNOFF_BUILD) "$(RUN)"
+
+# Controller through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow

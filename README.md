@@ -51,6 +51,35 @@ negative half of every row mirrors the positive half about a central trunk spine
 | Wiring capacitance | 2,048 fF in all |
 | Extracted devices | 233 MOS (one a finger), 8 rppd, 91 cap_cmim of which 36 are dummies |
 
+## Controller
+
+rtl/nowtap_ctrl.sv sequences the conversions, counts the cycles and shifts the codes out. Every window that reaches
+phasegen comes straight from a flip-flop, so a routed decode cannot glitch a phase. sample_en and xfer are rising-edge
+flip-flops and evaluate and track falling-edge ones, phasegen ends phi2 when evaluate rises, and track closes at
+s1 + 20 ns, after the latest strobe. doc/datasheet.md gives the windows, the pins and the request protocol.
+
+The logic bench (benches/logic.py) runs two Icarus testbenches. benches/logic/controller_tb.sv puts the controller
+around the model. Its integrator counts a transfer each time evaluate ends phi2 after a sample, and its comparator
+decides at the s3 edge from the model's integrator output after that many transfers, at the model's threshold. The
+bench writes the model's outputs and counts at 0, +10, +100, +60, -5, -8 and -20 mV for a channel near the typical
+one, and checks 24 cases: the calibration and raw counts at each input against the model's, overflow at 1023 with
+done at -20 mV and with comp_q held low, comp_q held high, a request in the warm-up and one while busy (the running
+conversion and sel unchanged), start_raw before any calibration (Ncal = 1023) and after a tap-code change (the stored
+Ncal, with no calibration run), reset in the middle of a conversion, the 20-bit frame and its end, the four windows at
+the eight half clocks of a cycle, track never opening while xfer is high, and int_reset released on an s3 edge after
+two whole cycles. benches/logic/reset_tb.sv holds rst_n low with every input unknown and counts each output bit that
+is unknown during reset or in the 200 clocks after its release. The planted fault calibrate_on_any_request takes cal
+from either request, and the controller bench fails six cases under it.
+
+flow/run.py takes the controller through the kit's stock OpenROAD flow for ihp-sg13g2 (flow/config.mk,
+flow/constraint.sdc at 25 MHz with a 5% derate, repair at the slow and fast corners), then times the routed design
+in one OpenROAD session per corner with the flow's extracted parasitics and counts the router's DRC violations, the
+antenna violations and the unrouted nets. A report that is missing or cannot be read fails the bench.
+
+![Routed controller](doc/controller_layout.png)
+
+doc/controller_layout.png was drawn by flow/draw.py from the flow bench's run of 0c4c6fc.
+
 ## Results
 
 The figures below come from two `.ci/run` runs on clean clones with an empty HOME, where every bench simulated the
@@ -186,7 +215,9 @@ signoff/nowtap.toml names, and signoff/nowtap_core.toml holds the drawn integrat
 all that failed is on the pending list. The planted faults are [[fault]] entries in the configurations, with their
 patches in tests/faults/: latch_half_width (one latch NMOS at half width, caught by comparator_threshold),
 sampling_unit_missing (a sampling unit left out of each side in the schematic and the array, caught by
-reading_10mv, which read 2.14 mV at tt in a signoff sim run of the patched tree) and tap_via_missing (the n-taps' vias left out of the core's layout, caught by LVS).
+reading_10mv, which read 2.14 mV at tt in a signoff sim run of the patched tree), calibrate_on_any_request (cal
+taken from start_raw too, caught by logic_bench, with six failed cases in a signoff sim run of the patched tree)
+and tap_via_missing (the n-taps' vias left out of the core's layout, caught by LVS).
 
 ## Run times
 

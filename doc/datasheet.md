@@ -38,7 +38,7 @@ conversion gives Nraw.
 | refp, refn | input | threshold reference, 0.4 V differential, common mode near vdda / 2 |
 | ibias | input | 10 uA bias current, sunk by the IP |
 | clk | input | 25 MHz core clock, 50% duty cycle |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | reset, active low, asserted asynchronously and released synchronously to a rising clk edge |
 | start | input | calibration and then raw conversion |
 | start_raw | input | raw conversion with the stored Ncal |
 | tap_sel[4:0] | input | tap code, the sampling instant in steps of about 1 ns after the s0 edge |
@@ -51,7 +51,9 @@ conversion gives Nraw.
 | cal | output | high during a calibration conversion, the request to hold the core quiet |
 
 The controller's logic runs from the microcontroller's digital supply. Every controller output that reaches the
-analog blocks comes from a flip-flop and is rebuffered at the analog edge.
+analog blocks comes from a flip-flop and is rebuffered at the analog edge. The controller has no reset synchronizer
+of its own, so rst_n must come from the microcontroller's reset synchronizer on the same clock. start, start_raw and
+tap_sel must also come from flip-flops on clk, because the flow times them with 12 ns of input delay.
 
 ## Operating conditions
 
@@ -181,10 +183,16 @@ the 32 instants through the model. The picture comes from `make wave CORNER=ss`.
 
 ## Layout
 
-The integrator core is drawn from kit PCells by layout/integrator.py and every bench simulates its extraction. The
-controller is placed and routed by the kit's stock OpenROAD flow (flow/).
+The integrator core is drawn from kit PCells by layout/integrator.py and every bench simulates its extraction. It
+measures 141.0 x 422.0 um.
 
 ![Integrator core](integrator_layout.png)
+
+The controller is synthesized, placed and routed by the kit's stock OpenROAD flow (flow/), on a 140 x 140 um die
+with a 100 x 100 um core. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the
+kit's standard cells with a 5% derate, and the rows flow_slack and flow_violations above come from its routed result.
+
+![Routed controller](controller_layout.png)
 
 ## Open items
 
