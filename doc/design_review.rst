@@ -133,9 +133,9 @@ comparator and the bias block as its load.
      - Base moves code 0 by whole taps, so with the best base code 0 can still lie half a step from s0. At ss_cold a
        further 0.83 ns of fixed delay would leave both neighbouring bases 0.508 steps away.
      - minor
-     - A half-tap base stage is planned. It needs a fourth base pin, so it waits for the next interface change and is
-       listed in signoff/pending.
-     - delay bench (delay_code0)
+     - A half-tap base stage is planned. It needs a fourth base pin, so it waits for the next interface change, and
+       the README lists it with the later additions.
+     - delay bench (delay_code0, which holds code 0 within half a step at every corner)
    * - D4
      - Only bases 1 to 3 were chosen at any corner, so about 1.9 ns of extra fixed delay at ss left no base within half
        a step.

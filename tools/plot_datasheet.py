@@ -16,10 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import instants  # noqa: E402
 import ota  # noqa: E402
-from model.conversion import Channel, CodeError, worst_reading_error  # noqa: E402
+from model.conversion import Channel, codes_over_phase, reading_volts  # noqa: E402
 
 CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot")
 READING_CORNERS = ("tt", "ss", "ff")
+LOOP_FROM_HZ = 1e3                # below this the operating-point servos of the AC deck set the loop
 INPUTS_MV = np.concatenate([np.arange(-8.0, 20.0, 0.25), np.arange(20.0, 100.5, 1.0)])
 COLOURS = {"tt": "0.2", "ss": "tab:blue", "ss_cold": "tab:cyan", "ff": "tab:red", "ff_hot": "tab:orange"}
 
@@ -48,33 +49,45 @@ def model_channels(figures):
     return raw, calibration
 
 
-def reading_errors(raw, calibration):
-    errors = []
+def reading_spread(raw, calibration):
+    """Least and greatest reading minus input in mV over the start values of both conversions, nan on overflow."""
+    low, high = [], []
+    calibration_codes = codes_over_phase(calibration, 0.0)
     for millivolts in INPUTS_MV:
-        try:
-            error, nraw, ncal = worst_reading_error(raw, calibration, millivolts * 1e-3)
-        except CodeError:
-            errors.append(np.nan)
+        raw_codes = codes_over_phase(raw, millivolts * 1e-3)
+        if any(overflow for _, overflow in raw_codes + calibration_codes):
+            low.append(np.nan)
+            high.append(np.nan)
             continue
-        errors.append(error * 1e3)
-    return np.array(errors)
+        errors = [reading_volts(nraw, ncal) * 1e3 - millivolts for nraw, _ in raw_codes for ncal, _ in calibration_codes]
+        low.append(min(errors))
+        high.append(max(errors))
+    return np.array(low), np.array(high)
 
 
 def draw_reading(spec, run, out):
-    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    figure, panels = plt.subplots(1, 2, figsize=(7.2, 3.4), dpi=100)
     for corner in READING_CORNERS:
         raw, calibration = model_channels(printed_figures(spec / "model" / corner / "command.log"))
-        axes.plot(INPUTS_MV, reading_errors(raw, calibration), color=COLOURS[corner], linewidth=1, label=corner)
-    axes.axhline(1.0, color="0.6", linewidth=0.8, linestyle="--")
-    axes.axvspan(-5, 100, color="0.93", zorder=0)
-    axes.set_xlabel("tap against tapref (mV)")
-    axes.set_ylabel("|reading - input|, worst over start values (mV)")
-    axes.set_yscale("log")
-    axes.set_title("Calibrated reading error of one conversion pair (model, extracted-core parameters)", fontsize=9)
-    axes.text(0.99, 0.02, f"model bench, {run}", transform=axes.transAxes, ha="right", va="bottom", fontsize=7,
-              color="0.4")
-    axes.grid(True, linewidth=0.3, which="both")
-    axes.legend(fontsize=7, loc="upper left")
+        low, high = reading_spread(raw, calibration)
+        for axes in panels:
+            axes.fill_between(INPUTS_MV, low, high, color=COLOURS[corner], alpha=0.25, linewidth=0)
+            axes.plot(INPUTS_MV, high, color=COLOURS[corner], linewidth=0.7, label=corner)
+            axes.plot(INPUTS_MV, low, color=COLOURS[corner], linewidth=0.7)
+    for axes, (left, right), span in ((panels[0], (-8, 20), 1.5), (panels[1], (-8, 100), 12)):
+        axes.set_xlim(left, right)
+        axes.set_ylim(-span, span)
+        for limit in (-1, 1):
+            axes.axhline(limit, color="0.6", linewidth=0.8, linestyle="--")
+        axes.axvspan(-5, 100, color="0.94", zorder=0)
+        axes.set_xlabel("tap against tapref (mV)")
+        axes.grid(True, linewidth=0.3)
+    panels[0].set_ylabel("reading minus input (mV)")
+    panels[0].legend(fontsize=7, loc="lower left")
+    panels[1].text(0.99, 0.02, f"model bench, {run}", transform=panels[1].transAxes, ha="right", va="bottom",
+                   fontsize=7, color="0.4")
+    figure.suptitle("Calibrated reading of one conversion pair over the start values (model, extracted-core "
+                    "parameters)", fontsize=9)
     save(figure, out, f"from the model bench of the {run}")
 
 
@@ -84,7 +97,7 @@ def draw_instants(spec, run, out):
     figure, (axes, steps) = plt.subplots(1, 2, figsize=(7.2, 3.2), dpi=100)
     codes = np.arange(32)
     for corner in CORNERS:
-        measured = np.array(instants.read_corner(spec / "delay" / corner / "instants.csv", corner))
+        measured = np.array(instants.read_corner(spec / "delay" / corner / "instants.csv", corner)) * 1e9
         axes.plot(codes, measured, ".-", color=COLOURS[corner], markersize=3, linewidth=0.8, label=corner)
         steps.plot(codes[1:], np.diff(measured), ".-", color=COLOURS[corner], markersize=3, linewidth=0.8)
     axes.set_xlabel("tap code")
@@ -113,6 +126,8 @@ def draw_loop(spec, run, out):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6.4, 4.2), dpi=100, sharex=True)
     for corner in CORNERS:
         frequency, loop = differential_loop(spec / "ota" / corner)
+        shown = frequency >= LOOP_FROM_HZ
+        frequency, loop = frequency[shown], loop[shown]
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(loop)), color=COLOURS[corner], linewidth=1, label=corner)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), color=COLOURS[corner], linewidth=1)
     magnitude.axhline(0, color="0.6", linewidth=0.8)

@@ -203,6 +203,9 @@ Other targets:
 | `make wave CORNER=ss` | the wave bench at one corner (tt by default) and its picture, doc/wave_CORNER.png |
 | `make mc SEEDS=20` | the mismatch bench at typical with fixed seeds |
 | `make crossings` | the ota, startup, hold and threshold benches with passives and transistors at opposite extremes, at 1.08 V and both ends of the temperature range (benches/crossings.toml) |
+| `make logic` | the controller's self-checking testbench and reset test in Icarus |
+| `make flow` | the controller through the stock OpenROAD flow, timed at the slow and fast corners; redraw its picture with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/draw.py` |
+| `make datasheet SIGNOFF_BUILD=... RUN="..."` | the generated tables of the datasheet and this README, and the datasheet's curves, from a whole run's folders |
 | `make layout` | draws the integrator core into build/layout/integrator.gds with the kit's KLayout PCells |
 | `make png` | redraws doc/integrator_layout.png |
 
@@ -265,18 +268,29 @@ A later clean-clone `.ci/run` of cba0b42, beside the project with an empty HOME,
 verdicts of the run of 6c7456d. Its `make test` took 4,874 s (81 minutes) of wall time and 19,505 s of CPU time, and
 the measure run 4,516 s.
 
+## Later additions
+
+These come after the specification stands, and none is built:
+- an on-chip trim loop in the controller that steps trim and base until a chosen code's edge falls on a rising clock
+  edge, during the warm-up and on request, so that the instants follow temperature and refer to rising edges (T1, t1);
+- a half-tap base stage, so that code 0 lies within a quarter step of s0 at every corner, which needs a fourth base
+  pin (D3);
+- a polarity-swap mode for taps below about -10 mV (t3), and averaging of conversions with independent start values
+  for large waveforms (t4).
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and nowtap_analog, the analog top level |
 | rtl/ | nowtap_ctrl.sv, the controller |
-| benches/ | ngspice decks and command benches, their shared ngspice helpers (spicetools.py), the d_cosim wrapper, the crossing corners, the trim codes and the sampling instants of each corner |
+| flow/ | the controller's OpenROAD flow: configuration, SDC, the flow script and its timing and check scripts, and the picture's script |
+| benches/ | ngspice decks and command benches, their shared ngspice helpers (spicetools.py), the d_cosim wrapper, the controller's Icarus testbenches (logic/), the crossing corners, the trim codes and the sampling instants of each corner |
 | model/ | the model of integrate-to-threshold, one module a concern, and the code reader |
 | signoff/ | the two configurations, their locked rows and the pending list |
 | tests/ | pytest tests of the bench measurements and the model, and the planted faults (tests/faults/) |
 | layout/ | integrator.py, the KLayout script that draws the integrator core |
-| tools/ | the generators of the delay line netlist and of benches/instants.csv, flatten_cell.py, which writes a flat stand-in for a cell's extraction into build/, and plot_wave.py, which draws the reconstruction |
-| doc/ | design review table, design failures, the layout picture and the reconstructions at tt and ss |
+| tools/ | the generators of the delay line netlist, of benches/instants.csv and of the datasheet's tables (datasheet.py), flatten_cell.py, which writes a flat stand-in for a cell's extraction into build/, plot_wave.py, which draws the reconstruction, and plot_datasheet.py, which draws the datasheet's curves |
+| doc/ | the datasheet, the design review table, design failures, the layout pictures, the datasheet's curves and the reconstructions at tt and ss |
 
 The Python packages (numpy, scipy, matplotlib, pytest) come from PyPI and are listed in requirements.txt.

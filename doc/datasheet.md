@@ -141,9 +141,10 @@ reaches the threshold and the conversion overflows at 1023 after 164 us. A ringi
 negative points, and the wave bench counts those points. Above about 60 mV one code spans several mV (9.45 mV at
 +100 mV), so one conversion per point cannot resolve a large waveform to 1 mV.
 
-The reading error below is the model's worst over start values spread across one integrator step, for the
-calibration and the raw conversion independently, with the parameters that the model bench takes from the extracted
-core at the corner.
+The picture below gives the model's reading minus the input, from least to greatest over start values spread across
+one integrator step for the calibration and the raw conversion independently, with the parameters that the model
+bench takes from the extracted core at the corner. The spread is the quantization of the two codes, so it grows with
+the input, and one pair reads within 1 mV up to about 20 mV.
 
 ![Reading error against input](reading.png)
 
