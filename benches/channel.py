@@ -156,20 +156,6 @@ DECK = """nowtap channel: start_raw at +100 mV, tap code 0
 xstart start_raw busy_o done_o vdda 0 sg13g2_nor2_1
 vstart start 0 0
 
-* STEP PACER
-* Without a step limit the run stopped with 'timestep too small' as the strobe left the base stages, at ss on its
-* rising edge (up to 1.4 ns before s0) and at ff on its falling edge (17 ns after s0). A 100 ps limit on the whole
-* run cost 1.3 to 1.8 times the CPU time, so a triangle source puts a temporary breakpoint every 200 ps in those two
-* windows only, from s0 - 2 ns to s0 + 0.5 ns and from s0 + 14 ns to s0 + 19 ns. The s0 edges fall at release +
-* 20 ns + k * 160 ns. Temporary breakpoints, unlike those of a PWL source, do not cut the next step to a tenth.
-* The origin is a parameter because ngspice expands a brace expression in a B source without brackets.
-.param pacer_origin={{release + 20n}}
-bphase pacer_phase 0 v = (time - pacer_origin) / 160n - floor((time - pacer_origin) / 160n)
-apacer pacer_phase pacer pacer_clock
-rpacer pacer 0 1meg
-.model pacer_clock triangle(cntl_array=[0 0.003125 0.0032 0.0874 0.0875 0.11875 0.1188 0.9874 0.9875 1]
-+ freq_array=[5e9 5e9 1e3 1e3 5e9 5e9 1e3 1e3 5e9 5e9] out_low=0 out_high=1 duty_cycle=0.5)
-
 * The stop time leaves room for the warm-up and a count of {count_max}, and the run ends once done has risen and
 * frame has fallen.
 .tran 5n {{release + {cycles} * 160n + 22 * 40n}}

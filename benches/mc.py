@@ -35,6 +35,22 @@ def segment_figures(time, differential, summing, segment):
     return start, steps.mean(), gain
 
 
+def seed_channels(figures, threshold_error):
+    """The raw and calibration channels of one seed, and its OTA gain, from the three segments' figures."""
+    (start_cal, step_cal, _), (start_zero, step_zero, _), (_, step_test, gain) = figures
+    ratio = (step_test - step_zero) / TEST_VOLTS
+    if ratio <= 0:
+        raise MeasureError("the +100 mV step is not larger than the 0 V step")
+    switched = ratio * (1 + PEDESTAL_SHARE)
+    leak = finite_gain.leak(switched, 1 + switched, gain)
+    threshold = THRESHOLD_VOLTS + threshold_error
+    calibration = Channel(cs_over_cf=ratio, pedestal_volts=step_cal / ratio, start_volts=start_cal,
+                          threshold_volts=threshold, leak=leak)
+    raw = Channel(cs_over_cf=ratio, pedestal_volts=step_zero / ratio, start_volts=start_zero,
+                  threshold_volts=threshold, leak=leak)
+    return raw, calibration, gain
+
+
 # THRESHOLD DECK
 
 def threshold_deck(header, netlist, step="0.5m", low="-12m", cycles=48):
@@ -81,37 +97,26 @@ def main():
         return 1
 
     # MODEL WITH THIS SEED'S PARAMETERS
-    (start_cal, step_cal, _), (start_zero, step_zero, _), (_, step_test, gain) = figures
-    ratio = (step_test - step_zero) / TEST_VOLTS
-    if ratio <= 0:
-        print("mc: the +100 mV step is not larger than the 0 V step", file=sys.stderr)
-        return 1
-    switched = ratio * (1 + PEDESTAL_SHARE)
-    leak = finite_gain.leak(switched, 1 + switched, gain)
-    threshold = THRESHOLD_VOLTS + threshold_error
-    calibration = Channel(cs_over_cf=ratio, pedestal_volts=step_cal / ratio, start_volts=start_cal,
-                          threshold_volts=threshold, leak=leak)
-    raw = Channel(cs_over_cf=ratio, pedestal_volts=step_zero / ratio, start_volts=start_zero,
-                  threshold_volts=threshold, leak=leak)
     try:
+        raw, calibration, gain = seed_channels(figures, threshold_error)
         zero_error, nzero, ncal = worst_reading_error(raw, calibration, 0.0)
         test_error, ntest, _ = worst_reading_error(raw, calibration, READING_VOLTS)
-    except CodeError as error:
+    except (MeasureError, CodeError) as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1
     nminus5, _ = raw.count(-0.005)
 
     print(f"integrator_cpu_s = {integrator_cpu:.1f}")
     print(f"threshold_cpu_s = {threshold_cpu:.1f}")
-    print(f"step_ratio = {ratio:.5f}")
+    print(f"step_ratio = {raw.cs_over_cf:.5f}")
     print(f"gain_db = {20 * np.log10(gain):.2f}")
-    print(f"start_mv = {start_zero * 1e3:.3f}")
+    print(f"start_mv = {raw.start_volts * 1e3:.3f}")
     print(f"threshold_offset_mv = {threshold_error * 1e3:.3f}")
     print(f"ncal = {ncal}")
     print(f"nraw_zero = {nzero}")
     print(f"nraw_10mv = {ntest}")
     print(f"code_minus5mv = {nminus5}")
-    print(f"raw_offset_mv = {(step_zero / ratio - NOMINAL_PEDESTAL) * 1e3:.4f}")
+    print(f"raw_offset_mv = {(raw.pedestal_volts - NOMINAL_PEDESTAL) * 1e3:.4f}")
     print(f"zero_reading_mv = {zero_error * 1e3:.4f}")
     print(f"reading_10mv_error_mv = {test_error * 1e3:.4f}")
     return 0

@@ -204,8 +204,7 @@ def test_a_flat_extraction_gives_the_same_counts():
 
 
 def test_the_pacer_caps_the_step_in_its_windows_only(tmp_path):
-    text = channel.DECK.format(header="", netlist="", root="", tap_volts=0.1, stdcells="", trim=6, base=3,
-                               count_max=20, cycles=33, half_supply=0.6, low_supply=0.12)
+    text = (channel.ROOT / "benches/rig.spice").read_text()
     pacer = text[text.index("* STEP PACER"):].split("\n\n")[0]
     deck = ["pacer windows", ".param release=400n", pacer, ".tran 5n 1.1u", ".control", "run",
             "wrdata pacer.txt v(pacer_phase)", ".endc", ".end"]

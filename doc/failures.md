@@ -501,3 +501,29 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   cores while the channel bench ran.
 - Fix: open, listed in signoff/pending. The channel deck's cost per point has to fall, because the two configurations
   keep running side by side to hold CI's wall time.
+
+## Zero-input residual of 0.181 mV at worst over 20 seeds
+
+- Seen in: the mc bench of the clean-clone CI runs of 3213bf2, 6c7456d and b1c2d8a, where the worst seed read
+  0.181 mV against the specification's stretch goal of 0.15 mV (mc_zero, the binding row, is 0.5 mV).
+- Cause: the codes. At 0 V one code is 1.28 V / 128^2 = 0.078 mV of reading, and over the start-value spread each of
+  the raw and calibration codes takes two values. A seed whose raw and calibration code edges fall a code apart
+  therefore reads two codes (0.157 mV) at its worst, whatever the offsets.
+- Attempts, on the model with the 20 seeds' integrator and threshold runs of the CI run of b1c2d8a
+  (tools/zero_residual.py):
+  - a pedestal worth 8 mV in place of 10 mV read 0.1405 mV at worst (Ncal 134 at that seed);
+  - a pedestal worth 6.4 mV read 0.0773 mV (Ncal 183);
+  - a sampling capacitor of 4 units in place of 5 read 0.1138 mV (Ncal 151).
+- Fix: none kept. The specification fixes the pedestal at 10 mV of input. Each change gives finer codes only by
+  making every conversion a quarter or more longer, and the measure run, which already sets CI's wall time at about
+  80 minutes, would then take CI past its 100 minutes. The stretch row stays unmet at 0.181 mV.
+
+## Measure bench stopped 18 ns after s0 on the flip-flop windows
+
+- Seen in: the clean-clone CI run of b1c2d8a, where the measure deck at tt stopped with 'timestep too small' at
+  14.998 us, 18.2 ns after an s0 edge in the calibration conversion, as the strobe's falling edge left the base
+  stages. Its time points and CPU time up to there matched the earlier runs (about 6,300 points and 150 CPU s a
+  simulated microsecond). The controller's windows and phasegen's NOR4 had moved the deck's time points.
+- Cause: the same weak spot as the channel deck's stop at ff, the strobe's slow edges in the base stages.
+- Fix: the step pacer of the channel deck (a temporary breakpoint every 200 ps from s0 - 2 ns to s0 + 0.5 ns and from
+  s0 + 14 ns to s0 + 19 ns) moved into benches/rig.spice, which both whole-channel decks include.
