@@ -137,7 +137,9 @@ def draw_loop(spec, run, out):
     phase.set_xlabel("frequency (Hz)")
     for item in (magnitude, phase):
         item.grid(True, linewidth=0.3, which="both")
-    magnitude.set_title(f"OTA differential loop gain, transfer state (ota bench, extracted core, {run})", fontsize=9)
+    magnitude.set_title("OTA differential loop gain in the transfer state (ota bench, extracted core)", fontsize=9)
+    phase.text(0.01, 0.04, f"ota bench, {run}", transform=phase.transAxes, ha="left", va="bottom", fontsize=7,
+               color="0.4")
     save(figure, out, f"from the ota bench of the {run}")
 
 

@@ -213,6 +213,14 @@ Each entry is a failure met while building nowtap, with its cause and fix.
 - Seen again in: a tighter comparison at tt against a four-strobe run at reltol 1e-5 with a 10 ps step limit (codes 0,
   15, 16 and 31 at -0.330, 14.499, 15.509 and 30.438 ns). A four-strobe run at the bench's settings read within 31 ps
   of it, but the 32-code sweep read code 31 73 ps early and the step from code 15 to 16 88 ps high. Still open.
+- Seen again after phasegen's phi2 gate became a NOR4, in signoff sim runs of c913ee2's tree at tt: the reference
+  (reltol 1e-5, 10 ps limit) read codes 0, 15, 16 and 31 at -0.1656, 14.6611, 15.6725 and 30.6009 ns, and the
+  bench's sweep read them 7.7, -28.2, +48.1 and -33.4 ps off, with the step from code 15 to 16 1.0877 ns against
+  1.0114 ns.
+- Attempts at tt, each a whole delay bench run: a 0.1 ns step limit read within 29.5 ps of the reference and the step
+  from code 15 to 16 within 7 ps, but took 957 CPU s against the 10-minute budget; reltol 2e-5 and a 0.05 ns step
+  limit had not finished after 20 minutes. None is kept, so the bench stays at 0.25 ns, and the step rows keep at
+  least 62 ps of margin at every corner.
 
 ## CMFB preset pulled vcmo 270 mV low
 
@@ -526,4 +534,6 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   simulated microsecond). The controller's windows and phasegen's NOR4 had moved the deck's time points.
 - Cause: the same weak spot as the channel deck's stop at ff, the strobe's slow edges in the base stages.
 - Fix: the step pacer of the channel deck (a temporary breakpoint every 200 ps from s0 - 2 ns to s0 + 0.5 ns and from
-  s0 + 14 ns to s0 + 19 ns) moved into benches/rig.spice, which both whole-channel decks include.
+  s0 + 14 ns to s0 + 19 ns) moved into benches/rig.spice, which both whole-channel decks include. The measure run of
+  the clean-clone CI run of c913ee2 then went through to the frame, with 260,871 time points (219,656 before) and
+  5,836 CPU s, which put CI's wall time at 106 minutes.
