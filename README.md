@@ -2,7 +2,7 @@
 
 nowtap is a substrate-noise monitor IP for a 1.2 V microcontroller on IHP SG13G2. It samples a substrate tap beside the
 analog blocks at a chosen instant, 0 to 31 ns after the 25 MHz core clock edge, and returns a calibrated reading, so that a
-chip team can see how much core switching reaches its converters.
+chip team can see how much core switching reaches its converters. The datasheet is doc/datasheet.md.
 
 The channel integrates to a threshold. Every fourth core clock a bottom-plate-sampled front end takes the tap against a
 quiet reference, and a fully differential switched-capacitor integrator adds that charge and a pedestal worth 10 mV. The
