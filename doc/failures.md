@@ -537,3 +537,12 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   s0 + 14 ns to s0 + 19 ns) moved into benches/rig.spice, which both whole-channel decks include. The measure run of
   the clean-clone CI run of c913ee2 then went through to the frame, with 260,871 time points (219,656 before) and
   5,836 CPU s, which put CI's wall time at 106 minutes.
+
+## phi1 rose on top of phi2 in the first cycle after reset
+
+- Seen in: a review of the flip-flop windows, which drove phasegen from the controller's Icarus traces in ngspice at
+  tt. On the first rising edge after reset release xfer rose while track, a falling-edge flip-flop, was still low,
+  so phi2 rose at once, and phi1e and phi1 rose on top of it 20 ns later (244 ps of overlap above 0.6 V).
+- Cause: xfer followed the next slot before the phases were running, while track waits for the falling edge.
+- Fix: xfer is gated by running, so it first rises at the s1 edge of the first cycle, after track has opened. The
+  logic bench checks at every track opening that xfer is low.
