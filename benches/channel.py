@@ -149,6 +149,11 @@ DECK = """nowtap channel: start_raw at +100 mV, tap code 0
 .param tap_volts={tap_volts}
 .param trim_code={trim} base_code={base}
 
+* Step pacer windows (rig.spice): the strobe's rising edge, from s0 - 2 ns to s0 + 0.5 ns, where the deck stopped
+* at ss, and its falling edge, from s0 + 14 ns to s0 + 19 ns, where it stopped at ff.
+.model pacer_clock triangle(cntl_array=[0 0.003125 0.0032 0.0874 0.0875 0.11875 0.1188 0.9874 0.9875 1]
++ freq_array=[5e9 5e9 1e3 1e3 5e9 5e9 1e3 1e3 5e9 5e9] out_low=0 out_high=1 duty_cycle=0.5)
+
 * Trapezoidal integration with KLU: 1.36 times faster than gear here, with the same count.
 .options method=trap klu
 

@@ -14,6 +14,12 @@ nowtap measure: start, calibration and raw conversions at +10 mV on the whole ch
 * TRIM AND BASE CODES AT TT
 .param trim_code=6 base_code=3
 
+* STEP PACER WINDOW (rig.spice)
+* Only the strobe's falling edge, from s0 + 14 ns to s0 + 19 ns, where this deck stopped at tt. The rising-edge
+* window that the channel deck needs at ss added 9% to this run's time points at tt.
+.model pacer_clock triangle(cntl_array=[0 0.0874 0.0875 0.11875 0.1188 1]
++ freq_array=[1e3 1e3 5e9 5e9 1e3 1e3] out_low=0 out_high=1 duty_cycle=0.5)
+
 * SIMULATOR
 * Trapezoidal integration with KLU is 1.36 times faster than gear on the whole channel at reltol 1e-4, with the
 * same counts. The delay bench keeps gear.

@@ -44,16 +44,16 @@ vbase0 base0 0 {vdd*(base_code-2*floor(base_code/2))}
 * Without a step limit the channel deck stopped with 'timestep too small' as the strobe left the base stages, at ss
 * on its rising edge (up to 1.4 ns before s0) and at ff on its falling edge (17 ns after s0), and the measure deck at
 * tt 18 ns after s0. A 100 ps limit on the whole channel run cost 1.3 to 1.8 times the CPU time, so a triangle source
-* puts a temporary breakpoint every 200 ps in those two windows only, from s0 - 2 ns to s0 + 0.5 ns and from s0 + 14 ns
-* to s0 + 19 ns. The s0 edges fall at release + 20 ns + k * 160 ns. Temporary breakpoints, unlike those of a PWL
-* source, do not cut the next step to a tenth. The origin is a parameter because ngspice expands a brace expression
-* in a B source without brackets.
+* puts a temporary breakpoint every 200 ps in short windows of each cycle only. The s0 edges fall at
+* release + 20 ns + k * 160 ns, and pacer_phase is the fraction of the cycle since the last one. Temporary breakpoints,
+* unlike those of a PWL source, do not cut the next step to a tenth. The origin is a parameter because ngspice expands
+* a brace expression in a B source without brackets. Each deck gives the windows in its model pacer_clock: the
+* channel deck, which runs at every corner, from s0 - 2 ns to s0 + 0.5 ns and from s0 + 14 ns to s0 + 19 ns, and the
+* measure deck, which runs at tt only, in the second window alone.
 .param pacer_origin={release + 20n}
 bphase pacer_phase 0 v = (time - pacer_origin) / 160n - floor((time - pacer_origin) / 160n)
 apacer pacer_phase pacer pacer_clock
 rpacer pacer 0 1meg
-.model pacer_clock triangle(cntl_array=[0 0.003125 0.0032 0.0874 0.0875 0.11875 0.1188 0.9874 0.9875 1]
-+ freq_array=[5e9 5e9 1e3 1e3 5e9 5e9 1e3 1e3 5e9 5e9] out_low=0 out_high=1 duty_cycle=0.5)
 
 * CHANNEL
 xdut vdda 0 tap tapref refp refn ibias clk trim0 trim1 trim2 trim3 base0 base1 base2

@@ -203,17 +203,40 @@ def test_a_flat_extraction_gives_the_same_counts():
     assert channel.predicted_count(extracted(feedback=8), tap_volts=0.0) == 64
 
 
-def test_the_pacer_caps_the_step_in_its_windows_only(tmp_path):
+def pacer_steps(tmp_path, model):
+    """Time steps of the rig's pacer alone under a deck's window model, and each step's phase in ns after s0."""
     text = (channel.ROOT / "benches/rig.spice").read_text()
     pacer = text[text.index("* STEP PACER"):].split("\n\n")[0]
-    deck = ["pacer windows", ".param release=400n", pacer, ".tran 5n 1.1u", ".control", "run",
+    deck = ["pacer windows", ".param release=400n", pacer, model, ".tran 5n 1.1u", ".control", "run",
             "wrdata pacer.txt v(pacer_phase)", ".endc", ".end"]
+    tmp_path.mkdir(exist_ok=True)
     (tmp_path / "pacer.sp").write_text("\n".join(deck) + "\n")
     subprocess.run(["ngspice", "-b", "pacer.sp"], cwd=tmp_path, capture_output=True, timeout=60, check=True)
     time = np.loadtxt(tmp_path / "pacer.txt", ndmin=2)[:, 0]
     steps, ends = np.diff(time), time[1:]
-    phase = ((ends - 420e-9) % 160e-9) * 1e9
-    inside = ((phase > 158.3) | (phase < 0.4) | ((phase > 14.3) & (phase < 18.9))) & (ends > 500e-9)
-    assert inside.sum() > 100
-    assert steps[inside].max() < 0.21e-9
-    assert np.median(steps[~inside & (ends > 500e-9)]) > 1e-9
+    late = ends > 500e-9
+    return steps[late], (((ends - 420e-9) % 160e-9) * 1e9)[late]
+
+
+def window_model(text):
+    start = text.index(".model pacer_clock")
+    return text[start:text.index(")", start) + 1]
+
+
+def test_the_channel_pacer_caps_the_step_in_both_windows_only(tmp_path):
+    steps, phase = pacer_steps(tmp_path, window_model(channel.DECK))
+    rising, falling = (phase > 158.3) | (phase < 0.4), (phase > 14.3) & (phase < 18.9)
+    assert rising.sum() > 40 and falling.sum() > 40
+    assert steps[rising | falling].max() < 0.21e-9
+    assert np.median(steps[~(rising | falling)]) > 1e-9
+
+
+def test_the_measure_pacer_caps_the_step_in_the_falling_window_only(tmp_path):
+    steps, phase = pacer_steps(tmp_path / "measure", window_model((channel.ROOT / "benches/measure.sp").read_text()))
+    rising, falling = (phase > 158.3) | (phase < 0.4), (phase > 14.3) & (phase < 18.9)
+    assert falling.sum() > 40
+    assert steps[falling].max() < 0.21e-9
+    assert np.median(steps[~falling]) > 1e-9
+    # The phase's wrap at s0 alone cuts a few steps; the channel's rising window holds twice as many or more.
+    _, channel_phase = pacer_steps(tmp_path / "channel", window_model(channel.DECK))
+    assert 2 * rising.sum() <= ((channel_phase > 158.3) | (channel_phase < 0.4)).sum()

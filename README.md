@@ -276,9 +276,10 @@ The whole-channel decks (channel and measure), the startup and hold decks and th
 model benches run trapezoidal integration with KLU at reltol 1e-4, and the delay, ota, threshold and aggressor decks
 keep gear at reltol 1e-4. The rig ramps the supply in 200 ns and releases reset at 400 ns, and the controller warms up
 for 8 integrator cycles, where the startup bench needs 2 at worst. Each whole-channel deck stops once the frame has
-gone out. Both whole-channel decks cap their step with a temporary breakpoint every 200 ps from s0 - 2 ns to
-s0 + 0.5 ns and from s0 + 14 ns to s0 + 19 ns, where the strobe leaves the base stages, because without a cap the
-channel deck stopped with 'timestep too small' at ff and the measure deck at tt (doc/failures.md). The
+gone out. The whole-channel decks cap their step with a temporary breakpoint every 200 ps where the strobe leaves
+the base stages, because without a cap the channel deck stopped with 'timestep too small' at ss and ff and the
+measure deck at tt (doc/failures.md): the channel deck, which runs at every corner, from s0 - 2 ns to s0 + 0.5 ns and
+from s0 + 14 ns to s0 + 19 ns, and the measure deck, which runs at tt only, from s0 + 14 ns to s0 + 19 ns alone. The
 extraction holds one transistor a finger (233 in the integrator against 84 instances in its schematic), and every transistor is evaluated at every Newton iteration. CPU times are
 ngspice's (`rusage all`, or the children's CPU time in a command bench) from the clean-clone CI runs, with up to ten
 runs sharing the machine's eight cores, where the core's configuration ran beside the channel's. In the run of

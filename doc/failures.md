@@ -537,10 +537,11 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   s0 + 14 ns to s0 + 19 ns) moved into benches/rig.spice, which both whole-channel decks include. The measure run of
   the clean-clone CI run of c913ee2 then went through to the frame, with 260,871 time points (219,656 before) and
   5,836 CPU s, which put CI's wall time at 106 minutes.
-- Attempt after that CI run, not kept yet: the pacer's rising-edge window left out of the measure deck (a signoff sim
-  run at tt of c913ee2's tree with that one change, alone on the machine) went through to the frame with 239,763 time
-  points and 4,545 CPU s, reading 0.0775 mV and 0.257 mA as the CI run did. It has not run in CI, so the deck keeps
-  both windows.
+- Attempt after that CI run, kept: the pacer's rising-edge window left out of the measure deck (a signoff sim run at
+  tt of c913ee2's tree with that one change, alone on the machine) went through to the frame with 239,763 time
+  points and 4,545 CPU s, reading 0.0775 mV and 0.257 mA as the CI run did. The rig now holds the pacer and each
+  whole-channel deck its windows: the channel deck, which runs at every corner and stopped at ss on the rising edge,
+  keeps both, and the measure deck, which runs at tt only, paces the falling edge alone.
 
 ## phi1 rose on top of phi2 in the first cycle after reset
 
