@@ -541,7 +541,9 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   tt of c913ee2's tree with that one change, alone on the machine) went through to the frame with 239,763 time
   points and 4,545 CPU s, reading 0.0775 mV and 0.257 mA as the CI run did. The rig now holds the pacer and each
   whole-channel deck its windows: the channel deck, which runs at every corner and stopped at ss on the rising edge,
-  keeps both, and the measure deck, which runs at tt only, paces the falling edge alone.
+  keeps both, and the measure deck, which runs at tt only, paces the falling edge alone. In the clean-clone CI run of
+  703a2d3 the measure deck made the same 239,763 time points in 5,188 CPU s with the same codes (129 and 64),
+  0.0775 mV of reading error and 0.257 mA, and `make test` took 95 minutes of wall time.
 
 ## phi1 rose on top of phi2 in the first cycle after reset
 
