@@ -318,7 +318,7 @@ trtol=20 and chgtol=1e-13 on the measure deck).
 The `make test` of the clean-clone `.ci/run` of 703a2d3, alone on the machine, took 5,706 s (95 minutes) of wall time
 on eight cores and 20,591 s of CPU time (user and system, every process of `make test`), within CI's 100 minutes,
 but in the clean-clone run of cc6aa93, also alone, the measure run took 5,509 CPU s for the same time points and the
-spec step 5,515 s, so `make test` came to about 103 minutes. CI's wall time is listed in signoff/pending.
+spec step 5,515 s, and `make test` took 6,161 s (103 minutes). CI's wall time is listed in signoff/pending.
 The measure run took 5,188 CPU s and the planted faults then ran for 496 s after it. In the run of c913ee2 `make test`
 had taken 6,369 s (106 minutes) and 23,441 CPU s: the step pacer, which the measure deck then shared whole with the
 channel deck, added 19% to the measure run's time points, and extra load slowed every point. The measure deck now

@@ -544,8 +544,8 @@ Each entry is a failure met while building nowtap, with its cause and fix.
   keeps both, and the measure deck, which runs at tt only, paces the falling edge alone. In the clean-clone CI run of
   703a2d3 the measure deck made the same 239,763 time points in 5,188 CPU s with the same codes (129 and 64),
   0.0775 mV of reading error and 0.257 mA, and `make test` took 95 minutes of wall time. In that of cc6aa93, with
-  nothing else on the machine either, the same points took 5,509 CPU s and the spec step 5,515 s, so `make test` came
-  to about 103 minutes: a 6% spread between runs leaves no margin, and CI's wall time stays open until the measure run
+  nothing else on the machine either, the same points took 5,509 CPU s and the spec step 5,515 s, and `make test`
+  took 6,161 s (103 minutes): a 6% spread between runs leaves no margin, and CI's wall time stays open until the measure run
   itself is shorter.
 
 ## phi1 rose on top of phi2 in the first cycle after reset
